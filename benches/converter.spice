@@ -1,0 +1,43 @@
+* bench environment of the whole converter
+* every converter bench includes this file and adds its own inputs and the sequencer model line
+
+.param ripple=0 ripple_freq=5.3meg
+
+* supply through 1 ohm, analog and logic branches apart
+vsupply supply 0 dc {vdd} pulse({vdd-ripple/2} {vdd+ripple/2} 0 1n 1n {0.5/ripple_freq-1n} {1/ripple_freq})
+rsupply supply supply_pin 1
+vdda supply_pin vdda 0
+vddd supply_pin vddd 0
+
+* reference behind 10 ohm into the on-chip decoupling
+vref reference 0 dc {vref}
+rref reference vref 10
+
+* 16 MHz clock from 50 ohm, reset released before the first conversion
+vclk clock_source 0 pulse(0 {vdd} 0 1n 1n 30.25n 62.5n)
+rclk clock_source clk 50
+vrst reset_source 0 pwl(0 0 40n 0 41n {vdd})
+rrst reset_source rst_n 50
+
+* input sources behind 50 ohm
+rinp input_p vinp 50
+rinn input_n vinn 50
+
+xcore vinp vinn vref clk rst_n clk_logic rst_logic_n sample compclk
++ swp10 swp9 swp8 swp7 swp6 swp5 swp4 swp3 swp2 swp1 swp0
++ swn10 swn9 swn8 swn7 swn6 swn5 swn4 swn3 swn2 swn1 swn0
++ compp compn vdda vddd 0 ikabin_core
+
+* logic boundary
+abridge_in [clk_logic rst_logic_n compp compn] [clk_d rst_d compp_d compn_d] to_logic
+.model to_logic adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=10p fall_delay=10p)
+
+asequencer [clk_d rst_d compp_d compn_d]
++ [sample_d compclk_d swp10_d swp9_d swp8_d swp7_d swp6_d swp5_d swp4_d swp3_d swp2_d swp1_d swp0_d
++ swn10_d swn9_d swn8_d swn7_d swn6_d swn5_d swn4_d swn3_d swn2_d swn1_d swn0_d] sequencer
+
+abridge_out [sample_d compclk_d swp10_d swp9_d swp8_d swp7_d swp6_d swp5_d swp4_d swp3_d swp2_d swp1_d swp0_d
++ swn10_d swn9_d swn8_d swn7_d swn6_d swn5_d swn4_d swn3_d swn2_d swn1_d swn0_d]
++ [sample compclk swp10 swp9 swp8 swp7 swp6 swp5 swp4 swp3 swp2 swp1 swp0
++ swn10 swn9 swn8 swn7 swn6 swn5 swn4 swn3 swn2 swn1 swn0] to_analog
+.model to_analog dac_bridge(out_low=0 out_high={vdd} t_rise=0.2n t_fall=0.2n)

@@ -1,0 +1,89 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had only the specification, the locked limits and the plan, and a second reading of the plan added three cases (C1 to C3). Each row gives the failing case, its severity, the fix, and the test or run that covers it. "Not yet covered" means that the part that carries the fix is not built, and the case stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 40 30 25
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R1
+     - fatal
+     - A 1.14 um unit at the fast corner (cap bcs scales the MIM area term but not its perimeter) with 115 fF of top-plate parasitic gives 1.895 Vpp, under the 1.9 Vpp floor.
+     - Unit of 1.2 x 1.2 um (2.14 fF at bcs), top-plate parasitic kept under 90 fF a side.
+     - ``dc_linearity.full_scale_vpp`` at every corner.
+   * - R2
+     - serious
+     - A 1.14 um square is under MIM.f, and one 20 pF decoupling device is over MIM.g.
+     - Unit of 1.2 um, decoupling as four devices of 57.7 x 57.7 um.
+     - ``tests/test_mim_rules.py`` on the cdac and ikabin_core netlists.
+   * - R3
+     - fatal
+     - At +-90% one LSB of model agreement is 0.21% of gain, about 5 fF of top plate, and the PSP junctions move with common mode.
+     - The model takes each capacitor's step and time constant from a DAC deck at each corner and at the six input levels.
+     - Not yet covered (model).
+   * - R4
+     - fatal
+     - Phase-one ties on a 70% sine leave an outer window empty, so p4 comes out near 4.1 and SNDR near 51.7 dB.
+     - Keep the vector nearest mid-scale among equal low bits, and calibrate on band-limited Gaussian noise.
+     - Not yet covered (engine).
+   * - R5
+     - serious
+     - Gap vectors of different k share codes, and one read-modify-write a conversion loses a count.
+     - Every window counts every code in its span with its own counters, and the peak level is the median over both windows.
+     - Not yet covered (engine).
+   * - R6
+     - serious
+     - The kit SRAM flattens to 57,586 transistors, about 45 CPU minutes a corner.
+     - No memory macro: counters in flip-flops.
+     - Not yet covered (engine, flow).
+   * - R7
+     - serious
+     - Noise puts conversions inside the d11 gap, and the running maximum takes one.
+     - Pick the gap ends again in phase three as the outermost bins above half the peak level.
+     - Not yet covered (engine).
+   * - R8
+     - serious
+     - ``.noise`` on a clocked comparator has zero gain with the clock held high or low.
+     - Hold the clock at the level where the first stage sits at its trip point, and integrate over 1/(2 T_int) with T_int from a transient. The deck prints the gain and fails below a floor.
+     - ``comparator_noise`` at every corner and common mode.
+   * - R9
+     - serious
+     - A classic bootstrap takes V_GD to 2.2 V at the fast corner when a +90% input meets a top plate left at 24 mV.
+     - A switch topology that keeps every terminal pair within vdd + 0.1 V.
+     - ``make stress`` at ff, 85 C and 1.32 V and at ff, 85 C and 1.08 V.
+   * - R10
+     - serious
+     - The noise budget left out the DAC's own 0.48 LSB level and used a 1.95 mV LSB, so the stretch row was lost.
+     - Restated budget, comparator aimed at 250 uV.
+     - ``comparator_noise``; the model rows are not yet covered.
+   * - R11
+     - minor
+     - Switching after d10 to d0 would leave c11 still and saturate the +-90% inputs.
+     - After dk (k = 11 to 1) ck switches, and d0 switches nothing.
+     - ``dc_linearity`` at +-90%.
+   * - R12
+     - serious
+     - A mismatch-run offset used as the model's offset shifts every model code by about 8 LSB.
+     - Threshold search on the front end without mismatch, at the common modes of the conversion.
+     - Not yet covered (model).
+   * - C1
+     - serious
+     - The comparator resets on the falling edge that registers its decision. Behind a clock tree of about 0.8 ns and a 0.5 ns reset at the fast corner, every 1 is read as 0, and RTL co-simulation has no tree to show it.
+     - A NOR latch of kit cells in ikabin_core holds the decision through reset, so the register reads a level that stays until the next evaluation. The flow must still bound the compp and compn paths from compclk.
+     - Every converter bench simulates the latch. The flow constraint is not yet covered.
+   * - C2
+     - serious
+     - For k = 7 the nearest left and right gap vectors come from different upper bits (at -9 and +9 units), so the counts between them hold 18 extra units and w7 is off by about 8.6 LSB.
+     - Both vectors of a gap must share the bits above k: choose one set of upper bits for which neither side is skipped, and search only those in phase two.
+     - Not yet covered (engine).
+   * - C3
+     - serious
+     - A rest level near mid-scale puts some 1300 conversions in one or two codes, an 8-bit counter saturates, and the engine raises cal_error on an allowed input.
+     - Raise cal_error for a saturated counter only where its count enters pk, and let other counters clip for the median. The engine bench gets an input with a rest level.
+     - Not yet covered (engine).

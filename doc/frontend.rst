@@ -1,0 +1,104 @@
+Front end
+=========
+
+The front end holds the two bootstrapped top-plate switches and the comparator. Each switch (bootswitch) connects its input to one top plate while sample is high. The comparator compares the two top plates while compclk is high and holds both outputs low while it is low. It is a PMOS-input double-tail latched comparator with no bias network. spice/frontend.spice instantiates the three leaves and adds estimated wire loads (5 fF on each top plate, 3 fF on compclk and 2 fF on each output) until the layout is extracted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - vinp, vinn
+     - input
+     - converter inputs, 0 to 1.0 V each
+   * - topp, topn
+     - inout
+     - top plates of the two DAC halves
+   * - sample
+     - input
+     - tracking while high, from a kit buffer on vddd
+   * - compclk
+     - input
+     - comparator evaluates while high, from a kit buffer on vddd
+   * - compp, compn
+     - output
+     - decision, compp high when topp is above topn, both low in reset
+   * - vdd, vss
+     - supply
+     - 1.08 to 1.32 V, ground
+
+Comparator
+----------
+
+The first stage is a PMOS pair (M6, M7, 16 x 0.2 um in four fingers) under a PMOS tail (M5, 2 x 1 um). While compclk is low, the NMOS reset devices M8 and M9 hold the pair's drains (first_p, first_n) at ground. While it is high, the tail conducts and the drains charge toward vdd, the drain of the pair device with the lower gate voltage faster. The two 5 x 5 um cap_cmim integration capacitors C1 and C2 set the integration time and with it the noise. The long tail limits the current at 0 V common mode, where the pair would otherwise draw the most current and integrate for the shortest time.
+
+The second stage is a latch of the StrongARM type. Its NMOS inputs M10 and M11 are driven by the first-stage outputs, and the PMOS devices M16 and M17 hold both latch nodes at vdd in reset. The inputs have a 1 um channel, where the reverse short-channel effect lowers the threshold to about 0.25 V at the typical corner, so the latch trips while the input pair is still saturated at 0 V common mode. The inverters M18 to M21 give outputs that are low in reset and drive the NOR2 latch that holds the decision.
+
+The tail and the reset devices are driven by two inverters of opposite skew. The tail inverter (M1, M2) switches at a lower clock level than the reset inverter (M3, M4), so the tail turns on before the reset lets go on a rising edge. This overlap lasts for one clock edge. It also gives the noise testbench a held clock level at which the tail is fully on while the reset conducts, as described below.
+
+Testbenches
+-----------
+
+Each testbench instantiates the front end, both cdac halves with every bottom plate at vref behind 10 ohm, a 1 ohm supply, kit buffers on sample and compclk, and a NOR2 latch on the outputs. Every figure is printed as ``name = number`` for the sign-off command.
+
+comparator_delay
+    The switches sample the test levels (common mode plus and minus 0.5 mV) once, and 1 Meg resistors then hold the top plates at those levels while leaving them as good as floating during a decision. The decision time runs from compclk crossing vdd/2 at the front end to the winning output crossing vdd/2, on the second clock cycle. Both polarities are run and the larger time is printed as ``decision_ns``. The run fails if the other output rises.
+
+comparator_noise
+    The figure is an estimate from .noise, because the devices are silent in a transient. A short transient with 1 mV at the input gives the integration time, from the clock edge to the first latch node falling through vdd/2, and the first-stage output level at that moment (the trip level). A bisection on the DC level of compclk, driven from the 50 ohm clock source without the kit buffer, then holds the first stage at that trip level with tail and reset both conducting. At that point an AC run gives the first-stage gain, and .noise integrates the input-referred density of the first-stage output from 1 kHz to 1/(2 T_int). The bench resistors are noiseless, because the sampled kT/C of the top plates is budgeted apart from the comparator. The run fails if the held point misses the trip level by more than 50 mV or if the first-stage gain is below 2.
+
+comparator_offset
+    A bisection over plus and minus 40 mV of differential input at 0 V common mode, where the first-stage gain is lowest, finds the threshold in 10 steps to 0.08 mV. Each step samples the levels, evaluates once and reads the outputs. The run fails if both or neither output is high, or if the threshold lies outside the search range. The sign-off command runs it on 16 mismatch samples.
+
+Results
+-------
+
+All figures come from the schematic netlists through ``signoff sim signoff/ikabin.toml BENCH --corner CORNER``, with the mismatch samples from ``--samples 16``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Corner
+     - 0 V
+     - 0.25 V
+     - 0.5 V
+     - Limit
+   * - noise_uv
+     - typical
+     - 205
+     - 192
+     - 193
+     - 400
+   * - noise_uv
+     - slow
+     - 156
+     - 143
+     - 142
+     - 400
+   * - noise_uv
+     - fast
+     - 249
+     - 237
+     - 237
+     - 400
+   * - stage1_gain
+     - typical, slow, fast
+     - 7.7, 13.3, 3.7
+     - 12.9, 25.2, 5.4
+     - 19.7, 36.2, 6.2
+     - 2 (floor)
+   * - decision_ns
+     - slow
+     - 2.55
+     - 3.03
+     - 6.05
+     - 10
+
+The offset over 16 mismatch samples at the typical corner and 0 V common mode spans -6.4 mV to 7.1 mV as mean plus and minus three sigma, against the limit of plus and minus 20 mV.
+
+Planted fault
+-------------
+
+tests/faults/comparator_tail_width.patch narrows the tail M5 from 2 um to 0.2 um, a tenfold slip in the width. Applied to a copy of the project, it raises decision_ns at the slow corner to 12.4 ns, 14.1 ns and 25.3 ns at 0, 0.25 and 0.5 V, so comparator_delay fails at every point where it is judged.

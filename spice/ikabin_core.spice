@@ -1,0 +1,81 @@
+* ikabin converter core: front end, two dac halves, logic boundary cells
+
+.subckt ikabin_core vinp vinn vref clk rst_n clk_logic rst_logic_n sample compclk
++ swp10 swp9 swp8 swp7 swp6 swp5 swp4 swp3 swp2 swp1 swp0
++ swn10 swn9 swn8 swn7 swn6 swn5 swn4 swn3 swn2 swn1 swn0
++ compp compn vdda vddd vss
+
+* clock and reset into the logic
+xbuf_clk clk_logic clk vddd vss sg13g2_buf_2
+xbuf_rst rst_logic_n rst_n vddd vss sg13g2_buf_1
+
+* logic to front end
+xbuf_sample sample_a sample vddd vss sg13g2_buf_2
+xbuf_compclk compclk_a compclk vddd vss sg13g2_buf_2
+
+xfrontend vinp vinn topp topn sample_a compclk_a outp outn vdda vss frontend
+
+* decision latch
+* the comparator resets on the edge that registers its decision, so the nor pair
+* holds the decision until the next evaluation and the register has no race to win
+xlatch_p compp outn compn vddd vss sg13g2_nor2_1
+xlatch_n compn outp compp vddd vss sg13g2_nor2_1
+
+* switch words to the drivers
+xbuf_p10 swpa10 swp10 vddd vss sg13g2_buf_1
+xbuf_p9 swpa9 swp9 vddd vss sg13g2_buf_1
+xbuf_p8 swpa8 swp8 vddd vss sg13g2_buf_1
+xbuf_p7 swpa7 swp7 vddd vss sg13g2_buf_1
+xbuf_p6 swpa6 swp6 vddd vss sg13g2_buf_1
+xbuf_p5 swpa5 swp5 vddd vss sg13g2_buf_1
+xbuf_p4 swpa4 swp4 vddd vss sg13g2_buf_1
+xbuf_p3 swpa3 swp3 vddd vss sg13g2_buf_1
+xbuf_p2 swpa2 swp2 vddd vss sg13g2_buf_1
+xbuf_p1 swpa1 swp1 vddd vss sg13g2_buf_1
+xbuf_p0 swpa0 swp0 vddd vss sg13g2_buf_1
+xbuf_n10 swna10 swn10 vddd vss sg13g2_buf_1
+xbuf_n9 swna9 swn9 vddd vss sg13g2_buf_1
+xbuf_n8 swna8 swn8 vddd vss sg13g2_buf_1
+xbuf_n7 swna7 swn7 vddd vss sg13g2_buf_1
+xbuf_n6 swna6 swn6 vddd vss sg13g2_buf_1
+xbuf_n5 swna5 swn5 vddd vss sg13g2_buf_1
+xbuf_n4 swna4 swn4 vddd vss sg13g2_buf_1
+xbuf_n3 swna3 swn3 vddd vss sg13g2_buf_1
+xbuf_n2 swna2 swn2 vddd vss sg13g2_buf_1
+xbuf_n1 swna1 swn1 vddd vss sg13g2_buf_1
+xbuf_n0 swna0 swn0 vddd vss sg13g2_buf_1
+
+* dac halves
+xdriver_p swpa10 swpa9 swpa8 swpa7 swpa6 swpa5 swpa4 swpa3 swpa2 swpa1 swpa0
++ botp10 botp9 botp8 botp7 botp6 botp5 botp4 botp3 botp2 botp1 botp0 vref vss dacdriver
+xdac_p topp botp10 botp9 botp8 botp7 botp6 botp5 botp4 botp3 botp2 botp1 botp0 cdac
+xdriver_n swna10 swna9 swna8 swna7 swna6 swna5 swna4 swna3 swna2 swna1 swna0
++ botn10 botn9 botn8 botn7 botn6 botn5 botn4 botn3 botn2 botn1 botn0 vref vss dacdriver
+xdac_n topn botn10 botn9 botn8 botn7 botn6 botn5 botn4 botn3 botn2 botn1 botn0 cdac
+
+* reference decoupling, 20 pF as four devices under the MIM.g area limit
+xcdec1 vref vss cap_cmim w=57.7u l=57.7u m=1
+xcdec2 vref vss cap_cmim w=57.7u l=57.7u m=1
+xcdec3 vref vss cap_cmim w=57.7u l=57.7u m=1
+xcdec4 vref vss cap_cmim w=57.7u l=57.7u m=1
+
+* estimated wire loads
+* basis: each dac half about 60 x 60 um beside a 40 um front end, routes at about 0.1 fF/um,
+* and each bottom plate's own area to substrate at about 0.07 fF a unit
+xwire_topp topp vss cparasitic c=10f
+xwire_topn topn vss cparasitic c=10f
+xwire_sample sample_a vss cparasitic c=12f
+xwire_compclk compclk_a vss cparasitic c=8f
+xwire_outp outp vss cparasitic c=3f
+xwire_outn outn vss cparasitic c=3f
+xwire_bp10 botp10 vss cparasitic c=40f
+xwire_bp9 botp9 vss cparasitic c=24f
+xwire_bp8 botp8 vss cparasitic c=15f
+xwire_bp7 botp7 vss cparasitic c=10f
+xwire_bp6 botp6 vss cparasitic c=8f
+xwire_bn10 botn10 vss cparasitic c=40f
+xwire_bn9 botn9 vss cparasitic c=24f
+xwire_bn8 botn8 vss cparasitic c=15f
+xwire_bn7 botn7 vss cparasitic c=10f
+xwire_bn6 botn6 vss cparasitic c=8f
+.ends ikabin_core
