@@ -73,3 +73,7 @@ test: all pytest stress signoff
 
 clean:
 	rm -rf build spec
+
+# datasheet plots from the last signoff run, committed with this generator
+plots:
+	$(PYTHON) -m doc.plots

@@ -6,11 +6,11 @@ conversion
 .model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sar_cosim.vvp"] delay=0.3n
 
 * -1 dBFS of the 2.0 Vpp differential full scale
-* an ideal 10-bit quantizer gives 61.2 dB on this phase, near its median of 61.6 dB over all phases
-.param vcm=0.5 amplitude={0.5*10**(-1/20)} frequency={13/32*1meg} phase=0.3
+* an ideal 10-bit quantizer gives 61.2 dB on this phase (0.3 rad), near its median of 61.6 dB over all phases
+.param vcm=0.5 amplitude={0.5*10**(-1/20)} frequency={13/32*1meg} phase_degrees=17.19
 .csparam cycles=13 samples=32
-vinp input_p 0 sin({vcm} {amplitude} {frequency} 0 0 {phase*180/pi})
-vinn input_n 0 sin({vcm} {-amplitude} {frequency} 0 0 {phase*180/pi})
+vinp input_p 0 sin({vcm} {amplitude} {frequency} 0 0 {phase_degrees})
+vinn input_n 0 sin({vcm} {-amplitude} {frequency} 0 0 {phase_degrees})
 
 .save v(vinp) i(vdda) i(vref)
 .control

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the specification, the locked limits and the plan, and a second reading of the plan added three cases (C1 to C3). Each row gives the failing case, its severity, the fix, and the test or run that covers it. "Not yet covered" means that the part that carries the fix is not built, and the case stands in ``signoff/pending``.
+The plan was reviewed before design work by reviewers who had only the specification, the locked limits and the plan, and a second reading of the plan added three cases (C1 to C3). C1 to C3 were worked through by hand against the plan and the cycle table. None of them was simulated in its failing form, because the clock tree of C1 and the engine of C2 and C3 are not built. Each row gives the failing case, its severity, the fix, and the test or run that covers it. "Not yet covered" means that the part that carries the fix is not built, and the case stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
