@@ -20,6 +20,8 @@ Options tried on that staircase, each a full run of the deck:
      - stops in the first conversion
    * - a 1 ns or 2 ns maximum step
      - stops after six and two conversions
+   * - ``itl4=60``
+     - stops in the first conversion
    * - ``abstol=1e-13``
      - finishes, but the operating points of the conversion and of two comparator_noise decks then fail
 

@@ -16,18 +16,20 @@ One conversion takes 16 cycles of the 16 MHz clock: 4 cycles of tracking onto th
 
 ## Results
 
-Every figure below comes from the schematic netlists (no layout is drawn yet), simulated by `signoff` at the named corner. Corners are typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -40 C, passives wcs) and fast (ff, 1.32 V, 85 C, passives bcs). Codes are reconstructed with the design weights, before calibration.
+No layout is drawn yet, so every figure below comes from the schematic netlists. Corners are typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -40 C, passives wcs) and fast (ff, 1.32 V, 85 C, passives bcs). Codes are reconstructed with the design weights, before calibration.
 
-| Row | Figure | Limit | typical | slow | fast | Run |
-|---|---|---|---|---|---|---|
-| dc_linearity | endpoint error of the inner four of six DC inputs at +-90% | 2 LSB | 0.4 | 0.4 | 0.4 | `signoff run`, schematic |
-| full_scale | differential full scale from the outer two inputs | 1.9 to 2.05 Vpp | 1.976 | 1.976 | 1.976 | `signoff run`, schematic |
-| supply_ripple | code shift under 30 mVpp, 5.3 MHz on the supply | 1.5 LSB | 0 | @RIP_SLOW@ | 0 | `signoff run`, schematic |
-| conversion | SINAD, 32 samples of a -1 dBFS sine at 13/32 fs | 57 dB min | 62.5 | | | `signoff run`, schematic |
-| analog_power | analog blocks, drivers and reference at 1 MS/s | 60 uW | 10.9 | | | `signoff run`, schematic |
-| comparator_noise | input-referred noise, estimate from .noise, worst of vcm 0, 0.25, 0.5 V | 400 uV | 205 | 156 | 249 | `signoff sim`, schematic |
-| comparator_delay | decision at 1 mV overdrive, worst of vcm 0, 0.25, 0.5 V | 10 ns | | 6.05 | | `signoff sim`, schematic |
-| comparator_offset | mean +-3 sigma of 16 mismatch samples | +-20 mV | -6.4 to 7.1 | | | `signoff sim`, schematic |
+| Row | Figure | Limit | typical | slow | fast |
+|---|---|---|---|---|---|
+| dc_linearity | endpoint error of the inner four of six DC inputs at +-90% | 2 LSB | 0.4 | 0.4 | 0.4 |
+| full_scale | differential full scale from the outer two inputs | 1.9 to 2.05 Vpp | 1.976 | 1.976 | 1.976 |
+| supply_ripple | code shift under 30 mVpp, 5.3 MHz on the supply | 1.5 LSB | 0 | not measured | 0 |
+| conversion | SINAD, 32 samples of a -1 dBFS sine at 13/32 fs | 57 dB min | 62.5 | | |
+| analog_power | analog blocks, drivers and reference at 1 MS/s | 60 uW | 11.0 | | |
+| comparator_noise | input-referred noise, estimate from .noise, worst of vcm 0, 0.25, 0.5 V | 400 uV | 205 | 156 | 249 |
+| comparator_delay | decision at 1 mV overdrive, worst of vcm 0, 0.25, 0.5 V | 10 ns | | 6.05 | |
+| comparator_offset | mean +-3 sigma of 16 mismatch samples | +-20 mV | -6.4 to 7.1 | | |
+
+All figures come from one `signoff run signoff/ikabin.toml` of the committed sources (`make test` on a clean clone), on the schematic netlists. Empty cells are corners that the specification does not ask for. The slow-corner ripple run stops with "Timestep too small" at the isolated p-well diode of the bootswitch, so that row stands open in `signoff/pending` (see the design note on the isolated well).
 
 The rows of the model, the calibration and the logic flow are open (see Status).
 
@@ -55,9 +57,11 @@ signoff sim signoff/ikabin.toml dc_linearity --corner typical
 | comparator_noise | deck: transient for the integration time, bisection on the held clock level, .ac and .noise | comparator_noise | 13 s |
 | comparator_delay | deck: one sample, then two decisions at 1 mV, both polarities | comparator_delay | 13 s |
 | comparator_offset | deck: 10-step bisection, one mismatch sample a run | comparator_offset | 29 s |
-| dc_linearity | deck and post: six conversions through d_cosim | dc_linearity, full_scale | 5.0 min |
-| supply_ripple | command: a 13-step staircase for two transitions, then six conversions under ripple | supply_ripple | 14.7 min |
-| conversion | deck and post: 32 conversions through d_cosim | conversion, analog_power | 21.8 min |
+| dc_linearity | deck and post: six conversions through d_cosim | dc_linearity, full_scale | 4.6 min |
+| supply_ripple | command: a 13-step staircase for two transitions, then six conversions under ripple | supply_ripple | 13 min |
+| conversion | deck and post: 32 conversions through d_cosim | conversion, analog_power | 21 min |
+
+Each time is the run's wall time during `make test` on the 8-core machine, one single-threaded ngspice a core, so it stands for its CPU time. The conversion bench takes 21 CPU minutes, over the 15 minutes it was aimed at. Its cost is in the PSP devices (the two switches, the 22 kit buffers of the switch words and the drivers) at every one of about 4,000 time points a microsecond, Loosening reltol to 1e-3 halved the time in a 2 us trial but stopped the run on a failed time step, and a looser truncation tolerance (xtrtol=20) gained a fifth in the same trial and was not adopted. A whole `make test` took 22.5 minutes.
 
 The whole-converter benches share `benches/converter.spice`: inputs from 50 ohm, the reference from an ideal 1.0 V behind 10 ohm into 20 pF of on-chip decoupling, the supply through 1 ohm with separate branches for the analog blocks (vdda) and the logic boundary cells (vddd), and a 16 MHz clock with 1 ns edges from 50 ohm into a kit buffer. The sequencer runs in Icarus through d_cosim, and each of its outputs reaches the analog side through an XSPICE bridge with 0.2 ns edges and then a kit standard cell. The co-simulation wrapper prints each decision word, which the post scripts read.
 
