@@ -56,7 +56,8 @@ build/rtl/sar_cosim.vvp: rtl/sar_sequencer.sv rtl/sar_cosim.sv
 	iverilog -g2012 -o $@ -s sar_cosim $^
 
 sim: all
-	$(SIGNOFF) sim signoff/ikabin.toml dc_linearity --corner typical
+	$(SIGNOFF) sim signoff/ikabin.toml dc_linearity --corner typical --out build/sim
+	@grep 'gives code' build/sim/spec/dc_linearity/typical/post.log
 
 stress: netlists corners
 	$(PYTHON) -m benches.stress
@@ -76,4 +77,4 @@ clean:
 
 # datasheet plots from the last signoff run, committed with this generator
 plots:
-	$(PYTHON) -m doc.plots
+	PYTHONPATH=. $(PYTHON) doc/plots.py
