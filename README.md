@@ -61,7 +61,7 @@ signoff sim signoff/ikabin.toml dc_linearity --corner typical
 | supply_ripple | command: a 13-step staircase for two transitions, then six conversions under ripple | supply_ripple | 13 min |
 | conversion | deck and post: 32 conversions through d_cosim | conversion, analog_power | 21 to 25 min |
 
-Each time is the run's wall time during `make test` on the 8-core machine, one single-threaded ngspice a core, so it stands for its CPU time. The conversion bench took 21 and 25 CPU minutes in two such runs, over the 15 minutes it was aimed at. Its cost is in the PSP devices (the two switches, the 22 kit buffers of the switch words and the drivers) at every one of about 4,000 time points a microsecond, Loosening reltol to 1e-3 halved the time in a 2 us trial but stopped the run on a failed time step, and a looser truncation tolerance (xtrtol=20) gained a fifth in the same trial and was not adopted. A whole `make test` took 22.5 and 27 minutes (the second with one more simulation running beside it).
+Each time is the run's wall time during `make test` on the 8-core machine, one single-threaded ngspice a core, so it stands for its CPU time. The conversion bench took 21 and 25 CPU minutes in two such runs, over the 15 minutes it was aimed at. Its cost is in the PSP devices (the two switches, the 22 kit buffers of the switch words and the drivers) at every one of about 4,000 time points a microsecond. Loosening reltol to 1e-3 halved the time in a 2 us trial but stopped the run on a failed time step, and a looser truncation tolerance (xtrtol=20) gained a fifth in the same trial and was not adopted. A whole `make test` took 22.5 and 27 minutes (the second with one more simulation running beside it).
 
 The whole-converter benches share `benches/converter.spice`: inputs from 50 ohm, the reference from an ideal 1.0 V behind 10 ohm into 20 pF of on-chip decoupling, the supply through 1 ohm with separate branches for the analog blocks (vdda) and the logic boundary cells (vddd), and a 16 MHz clock with 1 ns edges from 50 ohm into a kit buffer. The sequencer runs in Icarus through d_cosim, and each of its outputs reaches the analog side through an XSPICE bridge with 0.2 ns edges and then a kit standard cell. The co-simulation wrapper prints each decision word, which the post scripts read.
 
