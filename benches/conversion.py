@@ -1,5 +1,4 @@
 import os
-import re
 import sys
 from pathlib import Path
 
@@ -8,10 +7,7 @@ from ikabin import measure
 
 def main():
     text = (Path(os.environ["SIGNOFF_DIR"]) / "run.log").read_text(errors="replace")
-    record = re.search(r"^\s*record (\d+) (\d+)\s*$", text, re.M)
-    if not record:
-        sys.exit("conversion: the log has no record line")
-    samples, cycles = int(record[1]), int(record[2])
+    samples, cycles = measure.record(text)
     rows, _ = measure.decisions(text)
     if len(rows) != samples:
         sys.exit(f"conversion: {samples} samples asked, {len(rows)} converted")

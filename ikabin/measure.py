@@ -62,8 +62,8 @@ def output_codes(rows, weights=None):
     return np.clip(np.rint(reconstruct(rows, weights)), 0, CODES - 1).astype(int)
 
 
-def endpoint_line(inputs, codes):
-    """Line through the lowest and highest input. Returns (largest deviation of the others in LSB, full scale in V)."""
+def endpoint_deviation(inputs, codes):
+    """Each code less the line through the lowest and highest input, and the line's slope in codes/V."""
     inputs, codes = np.asarray(inputs, dtype=float), np.asarray(codes, dtype=float)
     if len(inputs) != len(codes) or len(inputs) < 3:
         raise MeasurementError(f"need three or more inputs with one code each, got {len(inputs)} and {len(codes)}")
@@ -71,10 +71,22 @@ def endpoint_line(inputs, codes):
     slope = (codes[high] - codes[low]) / (inputs[high] - inputs[low])
     if not slope > 0:
         raise MeasurementError(f"codes do not rise with the input (slope {slope:g} codes/V)")
-    line = codes[low] + slope * (inputs - inputs[low])
-    inner = [index for index in range(len(inputs)) if index not in (low, high)]
-    error = codes[inner] - line[inner]
-    return float(error[np.argmax(np.abs(error))]), float(CODES / slope)
+    return codes - (codes[low] + slope * (inputs - inputs[low])), slope
+
+
+def endpoint_line(inputs, codes):
+    """Line through the lowest and highest input. Returns (largest deviation of the others in LSB, full scale in V)."""
+    deviation, slope = endpoint_deviation(inputs, codes)
+    inner = np.delete(deviation, [int(np.argmin(inputs)), int(np.argmax(inputs))])
+    return float(inner[np.argmax(np.abs(inner))]), float(CODES / slope)
+
+
+def record(text):
+    """The 'record SAMPLES CYCLES' line that the conversion deck echoes."""
+    found = re.search(r"^\s*record (\d+) (\d+)\s*$", text, re.M)
+    if not found:
+        raise MeasurementError("the log has no record line")
+    return int(found[1]), int(found[2])
 
 
 def sine_fit(samples, cycles):

@@ -166,3 +166,16 @@ def test_figure_takes_the_last_value_and_refuses_garbage():
         measure.figure(text, "reference_amps")
     with pytest.raises(measure.MeasurementError):
         measure.figure("reference_amps = failed\n", "reference_amps")
+
+
+def test_record_line_and_its_absence():
+    assert measure.record("x\n record 32 13 \n") == (32, 13)
+    with pytest.raises(measure.MeasurementError, match="no record"):
+        measure.record("recorded 32 13\n")
+
+
+def test_endpoint_deviation_is_zero_at_the_ends():
+    deviation, slope = measure.endpoint_deviation([0.9, -0.3, -0.9], [980, 350, 40])
+    assert deviation[0] == pytest.approx(0) and deviation[2] == pytest.approx(0)
+    assert deviation[1] == pytest.approx(350 - (40 + 0.6 * slope))
+    assert slope == pytest.approx(940 / 1.8)
