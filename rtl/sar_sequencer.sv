@@ -17,6 +17,8 @@ module sar_sequencer (
     localparam int LAST_CYCLE = 15;
 
     logic [3:0]  cycle;
+    logic        track;
+    logic        closing;
     logic        evaluate;
     logic [10:0] switch_p;
     logic [10:0] switch_n;
@@ -27,21 +29,23 @@ module sar_sequencer (
     // cycle count and tracking window
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            cycle  <= '0;
-            sample <= 1'b1;
+            cycle <= '0;
+            track <= 1'b1;
         end else begin
-            cycle  <= cycle + 4'd1;
-            sample <= (cycle == 4'(LAST_CYCLE)) || (cycle < 4'(TRACK_CYCLES - 1));
+            cycle <= cycle + 4'd1;
+            track <= (cycle == 4'(LAST_CYCLE)) || (cycle < 4'(TRACK_CYCLES - 1));
         end
     end
 
-    // an unresolved comparator reads as 0
+    // compp and compn come from the nor latch, which keeps its last state when the
+    // comparator does not resolve, so an unresolved decision repeats the previous one
     assign bit_value = compp & ~compn;
     assign bit_index = 4'(LAST_CYCLE) - cycle;
 
     // decisions on the falling edge, while compclk is low
     always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n) begin
+            closing        <= 1'b0;
             evaluate       <= 1'b0;
             switch_p       <= '0;
             switch_n       <= '0;
@@ -49,6 +53,7 @@ module sar_sequencer (
             decision       <= '0;
             decision_valid <= 1'b0;
         end else begin
+            closing        <= (cycle == 4'(TRACK_CYCLES - 1));
             evaluate       <= (cycle >= 4'(TRACK_CYCLES - 1)) && (cycle < 4'(LAST_CYCLE));
             decision_valid <= 1'b0;
 
@@ -68,6 +73,10 @@ module sar_sequencer (
 
     // evaluate changes only while clk is low, so the gated clock has no glitch
     assign compclk = clk & evaluate;
+
+    // the switch opens on the falling edge of the last tracking cycle, half a cycle
+    // before the first evaluation, so the held step settles before d11 is taken
+    assign sample = track & ~closing;
 
     // bottom plates return to vref from the first tracking edge
     assign swp = switch_p & {11{~sample}};
