@@ -5,11 +5,4 @@
 xswitchp vinp topp sample vdd vss bootswitch
 xswitchn vinn topn sample vdd vss bootswitch
 xcomparator topp topn compclk compp compn vdd vss comparator
-
-* wire load estimates until the layout is extracted
-xwiretopp topp vss cparasitic c=5f
-xwiretopn topn vss cparasitic c=5f
-xwireclock compclk vss cparasitic c=3f
-xwirecompp compp vss cparasitic c=2f
-xwirecompn compn vss cparasitic c=2f
 .ends

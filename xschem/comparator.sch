@@ -65,42 +65,43 @@ C {lab_pin.sym} 620 230 0 1 {name=l34 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 580 200 0 0 {name=l35 sig_type=std_logic lab=reset_gate}
 C {lab_pin.sym} 620 200 0 1 {name=l36 sig_type=std_logic lab=vss}
 T {matched to M8} 660 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 300 0 0 {name=M10 l=1u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 300 0 0 {name=M10 l=1u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 270 0 1 {name=l37 sig_type=std_logic lab=source_p}
 C {lab_pin.sym} 1020 330 0 1 {name=l38 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 980 300 0 0 {name=l39 sig_type=std_logic lab=first_n}
 C {lab_pin.sym} 1020 300 0 1 {name=l40 sig_type=std_logic lab=vss}
-T {long channel for low vt, the latch trips before the pair leaves saturation} 1060 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 300 0 0 {name=M11 l=1u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {long channel for low vt, and wide to discharge about 30 fF of latch wiring,
+so the latch trips while the pair is still saturated at 0 V common mode (fast corner)} 1060 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 300 0 0 {name=M11 l=1u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 270 0 1 {name=l41 sig_type=std_logic lab=source_n}
 C {lab_pin.sym} 1320 330 0 1 {name=l42 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1280 300 0 0 {name=l43 sig_type=std_logic lab=first_p}
 C {lab_pin.sym} 1320 300 0 1 {name=l44 sig_type=std_logic lab=vss}
 T {matched to M10} 1360 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 100 0 0 {name=M12 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 100 0 0 {name=M12 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 70 0 1 {name=l45 sig_type=std_logic lab=latch_p}
 C {lab_pin.sym} 1020 130 0 1 {name=l46 sig_type=std_logic lab=source_p}
 C {lab_pin.sym} 980 100 0 0 {name=l47 sig_type=std_logic lab=latch_n}
 C {lab_pin.sym} 1020 100 0 1 {name=l48 sig_type=std_logic lab=vss}
-T {latch pull-down} 1060 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 100 0 0 {name=M13 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {latch pull-down, wide to regenerate against about 30 fF of wiring on each latch node} 1060 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 100 0 0 {name=M13 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 70 0 1 {name=l49 sig_type=std_logic lab=latch_n}
 C {lab_pin.sym} 1320 130 0 1 {name=l50 sig_type=std_logic lab=source_n}
 C {lab_pin.sym} 1280 100 0 0 {name=l51 sig_type=std_logic lab=latch_p}
 C {lab_pin.sym} 1320 100 0 1 {name=l52 sig_type=std_logic lab=vss}
-T {latch pull-down} 1360 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -100 0 0 {name=M14 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {matched to M12} 1360 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -100 0 0 {name=M14 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 -130 0 1 {name=l53 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1020 -70 0 1 {name=l54 sig_type=std_logic lab=latch_p}
 C {lab_pin.sym} 980 -100 0 0 {name=l55 sig_type=std_logic lab=latch_n}
 C {lab_pin.sym} 1020 -100 0 1 {name=l56 sig_type=std_logic lab=vdd}
-T {latch pull-up} 1060 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -100 0 0 {name=M15 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {latch pull-up, wide like M12} 1060 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -100 0 0 {name=M15 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1320 -130 0 1 {name=l57 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1320 -70 0 1 {name=l58 sig_type=std_logic lab=latch_n}
 C {lab_pin.sym} 1280 -100 0 0 {name=l59 sig_type=std_logic lab=latch_p}
 C {lab_pin.sym} 1320 -100 0 1 {name=l60 sig_type=std_logic lab=vdd}
-T {latch pull-up} 1360 -60 0 0 0.2 0.2 {}
+T {matched to M14} 1360 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -300 0 0 {name=M16 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 -330 0 1 {name=l61 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1020 -270 0 1 {name=l62 sig_type=std_logic lab=latch_p}
@@ -137,31 +138,19 @@ C {lab_pin.sym} 2020 130 0 1 {name=l82 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1980 100 0 0 {name=l83 sig_type=std_logic lab=latch_n}
 C {lab_pin.sym} 2020 100 0 1 {name=l84 sig_type=std_logic lab=vss}
 T {output low in reset} 2060 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 400 500 0 0 {name=C1 model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 400 500 0 0 {name=C1 model=cap_cmim w=3.5e-6 l=3.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 400 470 0 1 {name=l85 sig_type=std_logic lab=first_p}
 C {lab_pin.sym} 400 530 0 1 {name=l86 sig_type=std_logic lab=vss}
-T {integration capacitance, sets t_int and the noise} 440 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 600 500 0 0 {name=C2 model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
+T {integration capacitance, sets t_int and the noise,
+small so the first stage reaches the latch threshold sooner at the slow corner
+while the noise stays under half the 400 uV limit} 440 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 600 500 0 0 {name=C2 model=cap_cmim w=3.5e-6 l=3.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 600 470 0 1 {name=l87 sig_type=std_logic lab=first_n}
 C {lab_pin.sym} 600 530 0 1 {name=l88 sig_type=std_logic lab=vss}
 T {matched to C1} 640 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 400 800 0 0 {name=C3 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 400 770 0 1 {name=l89 sig_type=std_logic lab=first_p}
-C {lab_pin.sym} 400 830 0 1 {name=l90 sig_type=std_logic lab=vss}
-T {wire load estimate} 440 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 600 800 0 0 {name=C4 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 600 770 0 1 {name=l91 sig_type=std_logic lab=first_n}
-C {lab_pin.sym} 600 830 0 1 {name=l92 sig_type=std_logic lab=vss}
-T {wire load estimate} 640 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 800 -300 0 0 {name=C5 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 800 -330 0 1 {name=l93 sig_type=std_logic lab=tail}
-C {lab_pin.sym} 800 -270 0 1 {name=l94 sig_type=std_logic lab=vss}
-T {wire load estimate} 840 -260 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1000 600 0 0 {name=C6 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 1000 570 0 1 {name=l95 sig_type=std_logic lab=latch_p}
-C {lab_pin.sym} 1000 630 0 1 {name=l96 sig_type=std_logic lab=vss}
-T {wire load estimate} 1040 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1300 600 0 0 {name=C7 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 1300 570 0 1 {name=l97 sig_type=std_logic lab=latch_n}
-C {lab_pin.sym} 1300 630 0 1 {name=l98 sig_type=std_logic lab=vss}
-T {wire load estimate} 1340 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -100 0 0 {name=M22 l=0.2u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2420 -130 0 1 {name=l90 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 2420 -70 0 1 {name=l91 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 2380 -100 0 0 {name=l92 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 2420 -100 0 1 {name=l93 sig_type=std_logic lab=vdd}
+T {end dummies of the input-pair row, one finger each side, tied off on the tail} 2460 -60 0 0 0.2 0.2 {}
