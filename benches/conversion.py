@@ -1,24 +1,135 @@
 import os
+import re
+import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
+
+import numpy as np
 
 from ikabin import measure
 
+ROOT = Path.cwd()
+KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+PERIOD = 1e-6
+TIMEOUT = 1800
+
+# -1 dBFS of the 2.0 Vpp differential full scale, 13 cycles in 32 samples
+# an ideal 10-bit quantizer gives 60.9 to 61.2 dB on this record, sampled 0 to 250 ns into each period,
+# near its median of 61.6 dB over all phases
+VCM = 0.5
+AMPLITUDE = 0.5 * 10 ** (-1 / 20)
+SAMPLES = 32
+CYCLES = 13
+FREQUENCY = CYCLES / SAMPLES / PERIOD
+PHASE_DEGREES = 17.19
+RUNS = 4
+
+
+class RunError(Exception):
+    pass
+
+
+def header(title):
+    """Title, corner, cells and the converter environment, up to the inputs."""
+    return [
+        title,
+        f".include {os.environ['SIGNOFF_HEADER']}",
+        f".include {os.environ['SIGNOFF_NETLIST']}",
+        f".include {KIT_CELLS}",
+        f".include {ROOT}/spice/ikabin_core.spice",
+        f".include {ROOT}/benches/converter.spice",
+        '.model sequencer d_cosim simulation="ivlng" sim_args=["./sar_cosim.vvp"] delay=0.3n',
+    ]
+
+
+def link_sequencer(folder):
+    link = folder / "sar_cosim.vvp"
+    link.unlink(missing_ok=True)
+    link.symlink_to(ROOT / "build/rtl/sar_cosim.vvp")
+
+
+def simulate(folder, name, text):
+    """One ngspice run in folder, returning its log. Raises RunError on any failure."""
+    path = folder / f"{name}.sp"
+    path.write_text(text)
+    try:
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True, timeout=TIMEOUT)
+    except subprocess.TimeoutExpired:
+        raise RunError(f"{name} ran past {TIMEOUT} s") from None
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    errors = [line for line in log.splitlines() if re.match(r"\s*(error|fatal)\b", line, re.I) or "aborted" in line]
+    if done.returncode != 0 or errors:
+        raise RunError(f"ngspice failed on {name} (exit {done.returncode}): {errors[:2]}")
+    return log
+
+
+def side_by_side(folder, runs):
+    """Run (name, deck) pairs at once, one ngspice each, and return their logs in order."""
+    with ThreadPoolExecutor(max_workers=len(runs)) as pool:
+        jobs = [pool.submit(simulate, folder, name, text) for name, text in runs]
+    failures = [str(job.exception()) for job in jobs if job.exception()]
+    if failures:
+        raise RunError("; ".join(failures))
+    return [job.result() for job in jobs]
+
+
+def kept_rows(log, name, conversions):
+    """Decision rows and times of a run that starts one conversion early, without that first conversion."""
+    rows, times = measure.decisions(log)
+    if len(rows) != conversions + 1:
+        raise measure.MeasurementError(f"{name} converted {len(rows)} times, not {conversions + 1}")
+    return rows[1:], times[1:]
+
+
+def sine_deck(first, count):
+    """Conversions first to first+count-1 of the record, after one lead-in conversion on the same sine."""
+    start = (first - 1) * PERIOD
+    phase = (PHASE_DEGREES + 360 * FREQUENCY * start) % 360
+    stop = (count + 1) * PERIOD
+    return "\n".join(header(f"conversion, samples {first} to {first + count - 1}") + [
+        f".param vcm={VCM}",
+        f"vinp input_p 0 sin({VCM} {AMPLITUDE:.9f} {FREQUENCY:.6g} 0 0 {phase:.6f})",
+        f"vinn input_n 0 sin({VCM} {-AMPLITUDE:.9f} {FREQUENCY:.6g} 0 0 {phase:.6f})",
+        ".save v(vinp) i(vdda) i(vref)",
+        ".control",
+        "set num_threads=1",
+        f"tran 10n {stop + 20e-9:.4e}",
+        "",
+        "* analog blocks and drivers over the kept conversions",
+        f"meas tran supply_amps avg i(vdda) from={PERIOD:.4e} to={stop:.4e}",
+        f"meas tran reference_amps avg i(vref) from={PERIOD:.4e} to={stop:.4e}",
+        ".endc",
+        ".end",
+    ]) + "\n"
+
 
 def main():
-    text = (Path(os.environ["SIGNOFF_DIR"]) / "run.log").read_text(errors="replace")
-    samples, cycles = measure.record(text)
-    rows, _ = measure.decisions(text)
-    if len(rows) != samples:
-        sys.exit(f"conversion: {samples} samples asked, {len(rows)} converted")
-    codes = measure.output_codes(rows)
-    print("codes " + " ".join(map(str, codes)))
-    print(f"sinad_db = {measure.sinad_db(codes, cycles):.2f}")
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    link_sequencer(folder)
+    count = SAMPLES // RUNS
+    runs = [(f"samples{index * count}", sine_deck(index * count, count)) for index in range(RUNS)]
+    try:
+        logs = side_by_side(folder, runs)
+        # decision lines at their times on the unsplit record, for the plots
+        print(f"record {SAMPLES} {CYCLES}")
+        kept = [kept_rows(log, name, count) for (name, _), log in zip(runs, logs)]
+        for index, (rows, times) in enumerate(kept):
+            for row, time in zip(rows, times + (index * count - 1) * PERIOD):
+                print(f"decision {''.join(map(str, row[::-1]))} at {time * 1e9:.3f} ns")
+        rows = np.vstack([rows for rows, _ in kept])
+        codes = measure.output_codes(rows)
+        print("codes " + " ".join(map(str, codes)))
+        print(f"sinad_db = {measure.sinad_db(codes, CYCLES):.2f}")
 
-    # a voltage source's current is positive flowing into its + node, so the reference reads negative
-    supply, reference = measure.figure(text, "supply_amps"), -measure.figure(text, "reference_amps")
-    vdd, vref = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VREF"])
-    print(f"analog_uw = {measure.power_uw(supply, vdd, reference, vref):.2f}")
+        # a voltage source's current is positive flowing into its + node, so the reference reads negative
+        supply = np.mean([measure.figure(log, "supply_amps") for log in logs])
+        reference = -np.mean([measure.figure(log, "reference_amps") for log in logs])
+        vdd, vref = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VREF"])
+        print(f"analog_uw = {measure.power_uw(supply, vdd, reference, vref):.2f}")
+    except (RunError, measure.MeasurementError) as error:
+        sys.exit(f"conversion: {error}")
 
 
 if __name__ == "__main__":

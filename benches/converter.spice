@@ -1,10 +1,11 @@
 * bench environment of the whole converter
 * every converter bench includes this file and adds its own inputs and the sequencer model line
 
-.param ripple=0 ripple_freq=5.3meg
+.param ripple=0 ripple_freq=5.3meg ripple_delay=0
 
 * supply through 1 ohm, analog and logic branches apart
-vsupply supply 0 dc {vdd} pulse({vdd-ripple/2} {vdd+ripple/2} 0 1n 1n {0.5/ripple_freq-1n} {1/ripple_freq})
+* a negative ripple_delay continues the square wave of an earlier start, for runs split in time
+vsupply supply 0 dc {vdd} pulse({vdd-ripple/2} {vdd+ripple/2} {ripple_delay} 1n 1n {0.5/ripple_freq-1n} {1/ripple_freq})
 rsupply supply supply_pin 1
 vdda supply_pin vdda 0
 vddd supply_pin vddd 0

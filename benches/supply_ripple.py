@@ -1,66 +1,66 @@
 import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
+from benches.conversion import PERIOD, RunError, header, kept_rows, link_sequencer, side_by_side
 from ikabin import measure
 
-ROOT = Path.cwd()
-KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 NOMINAL_LSB = 2.0 / 1024
 STAIRCASE = np.arange(-1.5, 1.51, 0.25) * NOMINAL_LSB
+STAIRCASE_RUNS = ((0, 4), (4, 7), (7, 10), (10, 13))
 RIPPLE_CONVERSIONS = 6
+RIPPLE_RUNS = ((0, 3), (3, 6))
 RIPPLE_VPP = 0.03
 VCM = 0.5
 
 
-def deck(title, levels, ripple):
-    """A converter deck that holds each differential level for one conversion."""
+def deck(title, levels, ripple=0.0, start=0.0):
+    """A converter deck that holds each differential level for one conversion.
+
+    start is the time of the first level on the unsplit record, so that the ripple keeps its phase.
+    """
     points_p, points_n = [], []
     for index, level in enumerate(levels):
-        start = 0 if index == 0 else index * 1e-6 + 6e-9
-        points_p += [f"{start:.4e} {VCM + level / 2:.6f}", f"{(index + 1) * 1e-6 + 5e-9:.4e} {VCM + level / 2:.6f}"]
-        points_n += [f"{start:.4e} {VCM - level / 2:.6f}", f"{(index + 1) * 1e-6 + 5e-9:.4e} {VCM - level / 2:.6f}"]
-    return "\n".join([
-        title,
-        f".include {os.environ['SIGNOFF_HEADER']}",
-        f".include {os.environ['SIGNOFF_NETLIST']}",
-        f".include {KIT_CELLS}",
-        f".include {ROOT}/spice/ikabin_core.spice",
-        f".include {ROOT}/benches/converter.spice",
-        '.model sequencer d_cosim simulation="ivlng" sim_args=["./sar_cosim.vvp"] delay=0.3n',
-        f".param ripple={ripple}",
+        begin = 0 if index == 0 else index * PERIOD + 6e-9
+        end = (index + 1) * PERIOD + 5e-9
+        points_p += [f"{begin:.4e} {VCM + level / 2:.6f}", f"{end:.4e} {VCM + level / 2:.6f}"]
+        points_n += [f"{begin:.4e} {VCM - level / 2:.6f}", f"{end:.4e} {VCM - level / 2:.6f}"]
+    return "\n".join(header(title) + [
+        f".param ripple={ripple} ripple_delay={-start:.4e}",
         "vinp input_p 0 pwl(" + " ".join(points_p) + ")",
         "vinn input_n 0 pwl(" + " ".join(points_n) + ")",
         ".save v(vinp) v(vinn)",
         ".control",
         "set num_threads=1",
-        f"tran 10n {len(levels) * 1e-6 - 10e-9:.4e}",
+        f"tran 10n {len(levels) * PERIOD - 10e-9:.4e}",
         ".endc",
         ".end",
     ]) + "\n"
 
 
-def simulate(folder, name, text, conversions):
-    path = folder / f"{name}.sp"
-    path.write_text(text)
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True, timeout=1800)
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
-    errors = [line for line in log.splitlines() if re.match(r"\s*(error|fatal)\b", line, re.I) or "aborted" in line]
-    if done.returncode != 0 or errors:
-        sys.exit(f"supply_ripple: ngspice failed on {name} (exit {done.returncode}): {errors[:2]}")
-    rows, _ = measure.decisions(log)
-    if len(rows) != conversions:
-        sys.exit(f"supply_ripple: {name} converted {len(rows)} times, not {conversions}")
-    return measure.output_codes(rows)
+def split(name, levels, runs, ripple=0.0):
+    """Decks for levels converted in runs side by side, each run led in by the level before it."""
+    decks = []
+    for first, last in runs:
+        lead = levels[max(first - 1, 0)]
+        title = f"supply ripple {name}, conversions {first} to {last - 1}"
+        decks.append((f"{name}{first}", deck(title, [lead, *levels[first:last]], ripple, (first - 1) * PERIOD), last - first))
+    return decks
+
+
+def convert(folder, decks):
+    """Run the decks at once and join the kept decision rows of each name in order."""
+    logs = side_by_side(folder, [(run, text) for run, text, _ in decks])
+    return np.vstack([kept_rows(log, run, count)[0] for (run, _, count), log in zip(decks, logs)])
 
 
 def middle_of_step(levels, codes):
     """Input mid-way between the two transitions nearest mid-scale, and the code between them."""
+    jumps = np.abs(np.diff(codes))
+    if len(jumps) and jumps.max() > 1:
+        raise measure.MeasurementError(f"the staircase jumps by {jumps.max()} codes between levels 0.25 LSB apart: {list(codes)}")
     edges = [(index, (levels[index] + levels[index + 1]) / 2) for index in range(len(codes) - 1) if codes[index + 1] != codes[index]]
     pairs = [(abs(low + high), low, high, codes[index + 1])
              for (index, low), (_, high) in zip(edges, edges[1:])]
@@ -70,20 +70,34 @@ def middle_of_step(levels, codes):
     return (low + high) / 2, code
 
 
+def code_shift(quiet, rippled):
+    """Mean unrounded code under ripple less the mean of the same conversions without it, in LSB."""
+    quiet, rippled = np.atleast_2d(quiet), np.atleast_2d(rippled)
+    if len(quiet) != RIPPLE_CONVERSIONS or len(rippled) != RIPPLE_CONVERSIONS:
+        raise measure.MeasurementError(
+            f"need {RIPPLE_CONVERSIONS} conversions with and without ripple, got {len(rippled)} and {len(quiet)}")
+    return float(np.mean(measure.reconstruct(rippled)) - np.mean(measure.reconstruct(quiet)))
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
-    link = folder / "sar_cosim.vvp"
-    link.unlink(missing_ok=True)
-    link.symlink_to(ROOT / "build/rtl/sar_cosim.vvp")
+    link_sequencer(folder)
+    try:
+        codes = measure.output_codes(convert(folder, split("staircase", STAIRCASE, STAIRCASE_RUNS)))
+        print("staircase " + " ".join(map(str, codes)))
+        level, code = middle_of_step(STAIRCASE, codes)
+        print(f"input {level * 1e3:.3f} mV between transitions, code {code} on the staircase")
 
-    codes = simulate(folder, "staircase", deck("supply ripple staircase", STAIRCASE, 0), len(STAIRCASE))
-    print("staircase " + " ".join(map(str, codes)))
-    level, quiet_code = middle_of_step(STAIRCASE, codes)
-    print(f"input {level * 1e3:.3f} mV between transitions, code {quiet_code} without ripple")
-
-    rippled = simulate(folder, "ripple", deck("supply ripple", [level] * RIPPLE_CONVERSIONS, RIPPLE_VPP), RIPPLE_CONVERSIONS)
-    print("ripple " + " ".join(map(str, rippled)))
-    print(f"code_shift_lsb = {abs(np.mean(rippled) - quiet_code):.3f}")
+        levels = [level] * RIPPLE_CONVERSIONS
+        quiet = split("quiet", levels, RIPPLE_RUNS)
+        rippled = split("ripple", levels, RIPPLE_RUNS, RIPPLE_VPP)
+        rows = convert(folder, quiet + rippled)
+        quiet_rows, rippled_rows = rows[:RIPPLE_CONVERSIONS], rows[RIPPLE_CONVERSIONS:]
+        for name, part in (("quiet", quiet_rows), ("ripple", rippled_rows)):
+            print(name + " " + " ".join(f"{value:.2f}" for value in measure.reconstruct(part)))
+        print(f"code_shift_lsb = {abs(code_shift(quiet_rows, rippled_rows)):.3f}")
+    except (RunError, measure.MeasurementError) as error:
+        sys.exit(f"supply_ripple: {error}")
 
 
 if __name__ == "__main__":
