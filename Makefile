@@ -18,7 +18,7 @@ corner_fast_lowv := ff bcs 1.08 85
 
 .PHONY: all netlists corners rtl sim test pytest stress signoff plots clean
 
-all: netlists corners rtl
+all: netlists corners rtl build/layout/frontend_extracted.spice
 
 netlists: $(NETLISTS)
 
@@ -70,11 +70,40 @@ signoff: all
 	  case $$config in *.limits.toml) continue;; esac; \
 	  $(SIGNOFF) run $$config -j $(JOBS) || exit 1; done
 
-test: all pytest stress signoff
+test: all pytest stress lvs signoff
 
 clean:
 	rm -rf build spec
 
 # datasheet plots from the last signoff run, committed with this generator
-plots:
+plots: layout
 	PYTHONPATH=. $(PYTHON) doc/plots.py
+	$(KLAYOUT_PYTHON) doc/layout_plot.py build/layout/frontend.gds doc/frontend_layout.png frontend
+
+# each block's shortest bench at the corners beside the specification's, outside CI
+.PHONY: crossings
+crossings: all
+	$(PYTHON) -m benches.crossings
+
+# front-end layout: Magic in batch; the script writes the GDS and the .mag files beside it
+.PHONY: layout
+layout: build/layout/frontend.gds
+
+build/layout/frontend.gds: layout/frontend.tcl layout/comparator.tcl layout/bootswitch.tcl
+	@mkdir -p $(@D)
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc layout/frontend.tcl </dev/null >$(@D)/frontend.log 2>&1
+	@test -s $@ || { tail -20 $(@D)/frontend.log; exit 1; }
+
+# own extraction of a drawn cell with isolboxes, which Magic leaves out; never committed
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+schematic_frontend := spice/frontend.spice
+schematic_bootswitch := build/netlist/bootswitch.spice
+
+build/layout/%_extracted.spice: build/layout/%.gds layout/extract.py netlists
+	$(KLAYOUT_PYTHON) layout/extract.py $< $* $(schematic_$*) $@
+
+# the kit's KLayout LVS of the front end, in place of the sign-off LVS, whose reader has no isolbox
+.PHONY: lvs
+lvs: build/layout/frontend.gds netlists
+	$(KLAYOUT_PYTHON) layout/lvs.py --kit $(KIT) build/layout/frontend.gds frontend $(schematic_frontend) build/lvs/frontend

@@ -16,15 +16,16 @@ rinputp input_p vinp 50
 rinputn input_n vinn 50
 rtopp input_p topp 1g
 rtopn input_n topn 1g
-vsample sample_level 0 pulse(0 {vdd} 1n 1n 1n 14n 1)
+* 60 ns of tracking, so the switch has boosted and settled before it opens, as in a conversion
+vsample sample_level 0 pulse(0 {vdd} 1n 1n 1n 59n 1)
 rsample sample_level sample_input 50
 xsample sample sample_input vdd vss sg13g2_buf_1
 
 * dac halves behind their drivers
-vstepp stepp_level 0 pulse(0 {vdd*step_p} 18n 1n 1n 38n 1)
+vstepp stepp_level 0 pulse(0 {vdd*step_p} 63n 1n 1n 38n 1)
 rstepp stepp_level stepp_input 50
 xstepp stepp stepp_input vdd vss sg13g2_buf_1
-vstepn stepn_level 0 pulse(0 {vdd*step_n} 18n 1n 1n 38n 1)
+vstepn stepn_level 0 pulse(0 {vdd*step_n} 63n 1n 1n 38n 1)
 rstepn stepn_level stepn_input 50
 xstepn stepn stepn_input vdd vss sg13g2_buf_1
 vreference reference_source 0 {vref}
@@ -36,8 +37,8 @@ xdrivern vss vss vss stepn vss vss vss vss vss vss vss
 + botn10 botn9 botn8 botn7 botn6 botn5 botn4 botn3 botn2 botn1 botn0 vref vss dacdriver
 xdacn topn botn10 botn9 botn8 botn7 botn6 botn5 botn4 botn3 botn2 botn1 botn0 cdac
 
-* evaluations at 25 ns and 87.5 ns
-vclock clock_source 0 pulse(0 {vdd} 25n 1n 1n 30.25n 62.5n)
+* evaluations at 70 ns and 132.5 ns
+vclock clock_source 0 pulse(0 {vdd} 70n 1n 1n 30.25n 62.5n)
 rclock clock_source clock_input 50
 xclock compclk clock_input vdd vss sg13g2_buf_1
 

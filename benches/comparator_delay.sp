@@ -9,12 +9,12 @@ set num_threads=1
 save compclk compp compn topp topn
 
 * compp must win the second evaluation after compn won the first at about -70 mV
-tran 0.1n 115n
-meas tran first_p find v(compp) at=50n
-meas tran first_n find v(compn) at=50n
+tran 0.1n 160n
+meas tran first_p find v(compp) at=95n
+meas tran first_n find v(compn) at=95n
 meas tran clock_rise when v(compclk)='supply/2' rise=2
-meas tran winner_rise when v(compp)='supply/2' rise=1 td=85n
-meas tran loser_peak max v(compn) from=85n to=115n
+meas tran winner_rise when v(compp)='supply/2' rise=1 td=130n
+meas tran loser_peak max v(compn) from=130n to=160n
 let positive_ns = (winner_rise - clock_rise)*1e9
 let positive_wrong = loser_peak - supply/2
 let positive_first = first_p - supply/2
@@ -25,12 +25,12 @@ set positive_first = $&positive_first
 alterparam sampled=-1m
 alterparam first=1
 reset
-tran 0.1n 115n
-meas tran first_p find v(compp) at=50n
-meas tran first_n find v(compn) at=50n
+tran 0.1n 160n
+meas tran first_p find v(compp) at=95n
+meas tran first_n find v(compn) at=95n
 meas tran clock_rise when v(compclk)='supply/2' rise=2
-meas tran winner_rise when v(compn)='supply/2' rise=1 td=85n
-meas tran loser_peak max v(compp) from=85n to=115n
+meas tran winner_rise when v(compn)='supply/2' rise=1 td=130n
+meas tran loser_peak max v(compp) from=130n to=160n
 let negative_ns = (winner_rise - clock_rise)*1e9
 let negative_wrong = loser_peak - supply/2
 let negative_first = first_n - supply/2

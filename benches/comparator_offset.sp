@@ -8,13 +8,13 @@ comparator offset by threshold search
 set num_threads=1
 save compp compn
 
-* after a negative first decision 8 steps over +-30 mV, then after a positive one
-* 5 steps over +-4 mV around that threshold, both to 0.23 mV
+* after a negative first decision 7 steps over +-20 mV, then after a positive one
+* 4 steps over +-2.5 mV around that threshold, both to 0.31 mV
 let after_negative = 0
 let after_positive = 0
-let low = -30m
-let high = 30m
-let steps = 8
+let low = -20m
+let high = 20m
+let steps = 7
 let side = -1
 while side le 1
   alterparam first = $&side
@@ -26,11 +26,11 @@ while side le 1
     set middle = $&middle
     alterparam sampled = $middle
     reset
-    tran 0.5n 106n
-    meas tran early_p find v(compp) at=50n
-    meas tran early_n find v(compn) at=50n
-    meas tran high_p find v(compp) at=105n
-    meas tran high_n find v(compn) at=105n
+    tran 0.5n 151n
+    meas tran early_p find v(compp) at=95n
+    meas tran early_n find v(compn) at=95n
+    meas tran high_p find v(compp) at=150n
+    meas tran high_n find v(compn) at=150n
     let early = (early_p gt supply/2) - (early_n gt supply/2)
     if early ne side
       echo "Error: the first decision at $middle V does not have the sign of the step"
@@ -57,9 +57,9 @@ while side le 1
   end
   if side < 0
     let after_negative = (low + high)/2*1e3
-    let low = (low + high)/2 - 4m
-    let high = low + 8m
-    let steps = 5
+    let low = (low + high)/2 - 2.5m
+    let high = low + 5m
+    let steps = 4
   else
     let after_positive = (low + high)/2*1e3
   end

@@ -3,15 +3,21 @@
 
 .param ripple=0 ripple_freq=5.3meg ripple_delay=0
 
+* supply, reference and inputs come up together from zero in 20 ns, before reset is released,
+* so the operating point is the unpowered circuit; with every source at its level from the start
+* the operating point stalls at the slow corner on the switches' floating latches and isolated wells
+vpower power 0 pwl(0 0 20n 1)
+
 * supply through 1 ohm, analog and logic branches apart
 * a negative ripple_delay continues the square wave of an earlier start, for runs split in time
-vsupply supply 0 dc {vdd} pulse({vdd-ripple/2} {vdd+ripple/2} {ripple_delay} 1n 1n {0.5/ripple_freq-1n} {1/ripple_freq})
+vsupply supply ripple_wave pwl(0 0 20n {vdd})
+vripple ripple_wave 0 dc 0 pulse({-ripple/2} {ripple/2} {ripple_delay} 1n 1n {0.5/ripple_freq-1n} {1/ripple_freq})
 rsupply supply supply_pin 1
 vdda supply_pin vdda 0
 vddd supply_pin vddd 0
 
 * reference behind 10 ohm into the on-chip decoupling
-vref reference 0 dc {vref}
+vref reference 0 pwl(0 0 20n {vref})
 rref reference vref 10
 
 * 16 MHz clock from 50 ohm, reset released before the first conversion
@@ -21,8 +27,10 @@ vrst reset_source 0 pwl(0 0 40n 0 41n {vdd})
 rrst reset_source rst_n 50
 
 * input sources behind 50 ohm
-rinp input_p vinp 50
-rinn input_n vinn 50
+binp input_p_powered 0 v = v(input_p)*v(power)
+binn input_n_powered 0 v = v(input_n)*v(power)
+rinp input_p_powered vinp 50
+rinn input_n_powered vinn 50
 
 xcore vinp vinn vref clk rst_n clk_logic rst_logic_n sample compclk
 + swp10 swp9 swp8 swp7 swp6 swp5 swp4 swp3 swp2 swp1 swp0

@@ -48,9 +48,15 @@ RON_LIMIT = 500.0
 SETTLE_LIMIT = 0.5e-3
 HOLD_DELAY = 20e-9
 
+STARTUP_RAMP = 1e-6
+STARTUP_WAIT = 200e-9
+STARTUP_LEVELS = (0.05, 0.95)
+STARTUP_TAIL = 300e-9
+
 MARGIN = 0.1
 TIMEOUT = 900
 DEFAULT_CORNERS = ("fast", "fast_lowv")
+STARTUP_CORNERS = ("slow", "fast")
 
 TERMINALS = {
     "sg13_lv_nmos": ("drain", "gate", "source", "bulk"),
@@ -221,9 +227,9 @@ class Bench:
             return ports[net]
         return f"{instance}.{net}"
 
-    def switch(self, instance, vin, vout, sample, supply="vdd", load=True):
+    def switch(self, instance, vin, vout, sample, supply="vdd", load=True, logic="sample_logic"):
         ports = dict(zip(PORTS, (vin, vout, sample, supply, "0")))
-        self.lines.append(f"xbuffer_{instance} {sample} sample_logic vdd 0 sg13g2_buf_1")
+        self.lines.append(f"xbuffer_{instance} {sample} {logic} vdd 0 sg13g2_buf_1")
         self.lines.append(f"{instance} {vin} {vout} {sample} {supply} 0 bootswitch")
         if load:
             self.lines.append(f"xload_{instance} {vout} 0 cparasitic c={COMPARATOR_LOAD}")
@@ -352,14 +358,46 @@ class Bench:
             self.measures.append(f"meas tran {name} find i(vramp) when v(out_cap)={level} td={begin:.6e}")
             self.capacitance.append((level, name))
 
-    def deck(self, title, corner, header, stop):
+    def startup(self):
+        """Power-up with sample high and with sample low, each at a low and a high input."""
+        self.lines.append("* power-up")
+        ready = STARTUP_RAMP + STARTUP_WAIT
+        first = ready + TRACK + STARTUP_WAIT
+        ramp = [(0.0, 0.0), (STARTUP_RAMP, self.vdd)]
+        # sample high through the ramp falls once, then one normal sample; sample low rises once before that sample
+        edges = {
+            "high": ramp + [(ready, self.vdd), (ready + EDGE, 0.0)],
+            "low": [(0.0, 0.0), (ready, 0.0), (ready + EDGE, self.vdd), (ready + TRACK, self.vdd), (ready + TRACK + EDGE, 0.0)],
+        }
+        for state, points in edges.items():
+            points = points + [(first, 0.0), (first + EDGE, self.vdd), (first + TRACK, self.vdd), (first + TRACK + EDGE, 0.0)]
+            logic = f"logic_{state}"
+            self.lines.append(f"vlogic_{state} {logic} 0 {pwl(points)}")
+            for i, level in enumerate(STARTUP_LEVELS):
+                tag = f"{state}{i}"
+                instance = f"xswitch_{tag}"
+                top = f"top_{tag}"
+                source = pwl([(0.0, 0.0), (STARTUP_RAMP, 0.0), (STARTUP_RAMP + 1e-9, level)])
+                self.lines.append(f"vsource_{tag} source_{tag} 0 {source}")
+                self.lines.append(f"rsource_{tag} source_{tag} in_{tag} 50")
+                ports = self.switch(instance, f"in_{tag}", top, f"sample_{tag}", logic=logic)
+                bottoms = " ".join(["vref"] * len(UNITS))
+                self.lines.append(f"xdac_{tag} {top} {bottoms} cdac")
+                self.watch(instance, ports, f"power-up, sample {state}")
+                self.save.add(top)
+                name = f"track_{tag}"
+                self.measures.append(f"meas tran {name} find v({top}) at={first + TRACK - 1e-9:.6e}")
+                self.tracking.append((name, None, state, i, level))
+        return first + TRACK + STARTUP_TAIL
+
+    def deck(self, title, corner, header, stop, ramp=RAMP):
         text = TEMPLATE.read_text()
         replacements = {
             "@TITLE@": title,
             "@CORNER@": corner,
             "@HEADER@": str(header),
             "@NETLISTS@": str(NETLISTS),
-            "@RAMP@": f"{RAMP:.6e}",
+            "@RAMP@": f"{ramp:.6e}",
             "@START@": f"{START:.6e}",
             "@TRACK@": f"{TRACK:.6e}",
             "@PERIOD@": f"{PERIOD:.6e}",
@@ -406,7 +444,7 @@ def parse_values(text):
     return values
 
 
-def run_corner(corner):
+def prepare(corner):
     header = HEADERS / f"{corner}.spice"
     vdd = corner_supply(header)
     devices = read_switch(NETLISTS / "bootswitch.spice")
@@ -417,6 +455,20 @@ def run_corner(corner):
         raise StressError(f"missing {STARTUP / '.spiceinit'}, run make corners")
     folder = OUTPUT / corner
     folder.mkdir(parents=True, exist_ok=True)
+    return header, vdd, devices, folder
+
+
+def run_startup(corner):
+    header, vdd, devices, folder = prepare(corner)
+    bench = Bench(devices, vdd)
+    stop = bench.startup()
+    values, log = simulate(folder, "startup", bench.deck("Bootswitch power-up", corner, header, stop, STARTUP_RAMP))
+    check_complete(values, [pair.key for pair in bench.pairs] + [track[0] for track in bench.tracking], log)
+    return corner, vdd, bench, values
+
+
+def run_corner(corner):
+    header, vdd, devices, folder = prepare(corner)
 
     bench = Bench(devices, vdd)
     bench.alternation()
@@ -454,19 +506,7 @@ def report(corner, vdd, bench, values, count):
     starts = [values[name] for name in bench.starts]
     print(f"corner {corner}: vdd {vdd:.2f} V, stress limit {limit:.2f} V, "
           f"top plates at {min(starts) * 1e3:.1f} to {max(starts) * 1e3:.1f} mV before tracking")
-    print(f"  {'stimulus':<12} {'device':<28} {'terminals':<16} {'volts':>7} {'limit':>7}")
-    for stimulus in dict.fromkeys(pair.stimulus for pair in bench.pairs):
-        ranked = sorted((pair for pair in bench.pairs if pair.stimulus == stimulus),
-                        key=lambda pair: values[pair.key], reverse=True)
-        for pair in ranked[:count]:
-            value = values[pair.key]
-            verdict = "" if value <= limit else "  exceeds"
-            print(f"  {stimulus:<12} {pair.instance + '.' + pair.device:<28} {pair.first + '-' + pair.second:<16} "
-                  f"{value:7.3f} {limit:7.3f}{verdict}")
-    over = [pair for pair in bench.pairs if values[pair.key] > limit]
-    for pair in over:
-        print(f"  over the limit: {pair.instance}.{pair.device} {pair.first}-{pair.second} {values[pair.key]:.3f} V")
-    failed |= bool(over)
+    failed |= report_pairs(bench, values, limit, count)
 
     print(f"  {'vin':>5} {'ron':>9} {'limit':>7}")
     for level, names in bench.ron:
@@ -497,24 +537,58 @@ def report(corner, vdd, bench, values, count):
     return failed
 
 
+def report_pairs(bench, values, limit, count):
+    print(f"  {'stimulus':<22} {'device':<28} {'terminals':<16} {'volts':>7} {'limit':>7}")
+    for stimulus in dict.fromkeys(pair.stimulus for pair in bench.pairs):
+        ranked = sorted((pair for pair in bench.pairs if pair.stimulus == stimulus),
+                        key=lambda pair: values[pair.key], reverse=True)
+        for pair in ranked[:count]:
+            value = values[pair.key]
+            verdict = "" if value <= limit else "  exceeds"
+            print(f"  {stimulus:<22} {pair.instance + '.' + pair.device:<28} {pair.first + '-' + pair.second:<16} "
+                  f"{value:7.3f} {limit:7.3f}{verdict}")
+    over = [pair for pair in bench.pairs if values[pair.key] > limit]
+    for pair in over:
+        print(f"  over the limit: {pair.instance}.{pair.device} {pair.first}-{pair.second} {values[pair.key]:.3f} V")
+    return bool(over)
+
+
+def report_startup(corner, vdd, bench, values, count):
+    limit = vdd + MARGIN
+    print(f"power-up at {corner}: vdd {vdd:.2f} V in {STARTUP_RAMP * 1e9:.0f} ns, stress limit {limit:.2f} V")
+    failed = report_pairs(bench, values, limit, count)
+    for name, _, state, _, level in bench.tracking:
+        error = values[name] - level
+        miss = abs(error) > SETTLE_LIMIT
+        failed |= miss
+        print(f"  first sample after power-up with sample {state}, vin {level:.2f} V: tracking error "
+              f"{error * 1e3:+.3f} mV, limit {SETTLE_LIMIT * 1e3:.1f} mV{'  misses' if miss else ''}")
+    return failed
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m benches.stress")
     parser.add_argument("--corner", action="append", choices=("typical", "slow", "fast", "fast_lowv"),
                         help="corner header under build/corners (default: fast and fast_lowv)")
+    parser.add_argument("--startup", action="append", choices=("typical", "slow", "fast", "fast_lowv", "none"),
+                        help="corners of the power-up deck (default: slow and fast)")
     parser.add_argument("--worst", type=int, default=1, help="pairs listed per stimulus")
     arguments = parser.parse_args(argv)
     corners = arguments.corner or list(DEFAULT_CORNERS)
+    startups = [corner for corner in arguments.startup or STARTUP_CORNERS if corner != "none"]
+    runs = [(corner, run_corner, report) for corner in corners]
+    runs += [(corner, run_startup, report_startup) for corner in startups]
     failed = False
     with ThreadPoolExecutor(max_workers=2) as pool:
-        jobs = [pool.submit(run_corner, corner) for corner in corners]
-        for corner, job in zip(corners, jobs):
+        jobs = [pool.submit(run, corner) for corner, run, _ in runs]
+        for (corner, _, show), job in zip(runs, jobs):
             try:
                 result = job.result()
             except StressError as error:
                 print(f"corner {corner}: cannot run: {error}")
                 failed = True
                 continue
-            failed |= report(*result, arguments.worst)
+            failed |= show(*result, arguments.worst)
     print("stress: FAIL" if failed else "stress: pass")
     return 1 if failed else 0
 

@@ -87,3 +87,58 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - A rest level near mid-scale puts some 1300 conversions in one or two codes, an 8-bit counter saturates, and the engine raises cal_error on an allowed input.
      - Raise cal_error for a saturated counter only where its count enters pk, and let other counters clip for the median. The engine bench gets an input with a rest level.
      - Not yet covered (engine).
+
+Review of the first cut
+-----------------------
+
+The first cut on the schematic was read as a design review (the netlists, the SPICE above them, the sequencer, every bench and the logs of a whole sign-off run). Nothing fatal was found. F5 needs the real-number model and is not covered yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 40 30 25
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - F1
+     - serious
+     - The conversion bench took 14.5 to 27 minutes and set the length of the whole run, before the extracted front end made every converter run slower.
+     - The 32 conversions run as four simulations side by side, each starting one conversion early on the same sine, and the ripple bench runs its simulations side by side too.
+     - The bench table of the README and the time of the CI run.
+   * - F2
+     - minor
+     - The decision-time and offset decks repeated one polarity on a top plate held through 1 Meg, so the kickback of an opposite decision and any latch memory never showed.
+     - Each measured decision follows one of the opposite sign at about 70 mV, set and removed through the 77-unit bottom plate of one DAC half. The offset deck searches the threshold after a negative and after a positive decision and keeps the larger.
+     - ``comparator_delay`` at the slow corner and ``comparator_offset`` at three common modes.
+   * - F3
+     - serious
+     - A power-up with sample high leaves the floating latch of the bootswitch unset, and its first falling edge lifts control above top by most of vdd.
+     - A latch state defined by the supply ramp.
+     - ``make stress``, power-up with sample high and low at the slow and fast corners.
+   * - F4
+     - serious
+     - The ripple staircase stopped at the slow corner with "timestep too small" at the isolbox junction, and Magic has no extraction rule for the isolbox.
+     - A defined conductance on the well in every phase, and the project's own extracted netlist (Magic's capacitance extraction with the drawn isolbox added).
+     - ``supply_ripple`` at the slow corner, ``signoff/frontend.toml``.
+   * - F5
+     - serious
+     - The held step grows with the input and hold leakage at 85 C moves the outer codes, and a model built from DAC steps carries neither.
+     - A sampling deck at each corner for the held value against the input.
+     - Not yet covered (model).
+   * - F6
+     - minor
+     - sample fell on the edge that raised the first compclk, so the first evaluation kicked the top plates while the switch still conducted, and d11 was taken while the held step settled.
+     - The switches open on the falling edge of the last tracking cycle, half a cycle before the first evaluation.
+     - ``dc_linearity`` at every corner, the sequencer's cycle table in the sequencer description.
+   * - F7
+     - minor
+     - The NOR latch keeps its state when the comparator does not resolve, while the sequencer's comment said such a decision reads as 0.
+     - The comment, the README and the sequencer description state the hold rule.
+     - Not yet covered by a run (the model's agreement runs will copy the rule).
+   * - F8
+     - minor
+     - The ripple figure compared rounded codes, so shifts under 0.5 LSB printed 0 and shifts between 1 and 1.5 LSB were misjudged.
+     - The shift of the mean of six unrounded reconstructed codes against a quiet run of the same six conversions.
+     - ``supply_ripple`` at every corner.

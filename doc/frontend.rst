@@ -1,7 +1,7 @@
 Front end
 =========
 
-The front end holds the two bootstrapped top-plate switches and the comparator. Each switch (bootswitch) connects its input to one top plate while sample is high. The comparator compares the two top plates while compclk is high and holds both outputs low while it is low. It is a PMOS-input double-tail latched comparator with no bias network. spice/frontend.spice instantiates the three leaves and adds estimated wire loads (5 fF on each top plate, 3 fF on compclk and 2 fF on each output) until the layout is extracted.
+The front end holds the two bootstrapped top-plate switches and the comparator. Each switch (bootswitch) connects its input to one top plate while sample is high. The comparator compares the two top plates while compclk is high and holds both outputs low while it is low. It is a PMOS-input double-tail latched comparator with no bias network. spice/frontend.spice instantiates the three leaves with no wire loads of its own, because every bench simulates the extracted layout (see Layout).
 
 .. list-table::
    :header-rows: 1
@@ -31,25 +31,25 @@ The front end holds the two bootstrapped top-plate switches and the comparator. 
 Comparator
 ----------
 
-The first stage is a PMOS pair (M6, M7, 16 x 0.2 um in four fingers) under a PMOS tail (M5, 2 x 1 um). While compclk is low, the NMOS reset devices M8 and M9 hold the pair's drains (first_p, first_n) at ground. While it is high, the tail conducts and the drains charge toward vdd, the drain of the pair device with the lower gate voltage faster. The two 5 x 5 um cap_cmim integration capacitors C1 and C2 set the integration time and with it the noise. The long tail limits the current at 0 V common mode, where the pair would otherwise draw the most current and integrate for the shortest time.
+The first stage is a PMOS pair (M6, M7, 16 x 0.2 um in four fingers) under a PMOS tail (M5, 2 x 1 um). While compclk is low, the NMOS reset devices M8 and M9 hold the pair's drains (first_p, first_n) at ground. While it is high, the tail conducts and the drains charge toward vdd, the drain of the pair device with the lower gate voltage faster. The two 3.5 x 3.5 um cap_cmim integration capacitors C1 and C2 set the integration time and with it the noise. The long tail limits the current at 0 V common mode, where the pair would otherwise draw the most current and integrate for the shortest time. M22 is the pair of end dummies of the input-pair row, tied off on the tail.
 
-The second stage is a latch of the StrongARM type. Its NMOS inputs M10 and M11 are driven by the first-stage outputs, and the PMOS devices M16 and M17 hold both latch nodes at vdd in reset. The inputs have a 1 um channel, where the reverse short-channel effect lowers the threshold to about 0.25 V at the typical corner, so the latch trips while the input pair is still saturated at 0 V common mode. The inverters M18 to M21 give outputs that are low in reset and drive the NOR2 latch that holds the decision.
+The second stage is a latch of the StrongARM type. Its NMOS inputs M10 and M11 (16 x 1 um) are driven by the first-stage outputs, and the PMOS devices M16 and M17 hold both latch nodes at vdd in reset. The inputs have a 1 um channel, where the reverse short-channel effect lowers the threshold to about 0.25 V at the typical corner, so the latch trips while the input pair is still saturated at 0 V common mode. The cross-coupled pair M12 to M15 is 2 um wide because each latch node carries about 31 fF of wiring in the layout. The inverters M18 to M21 give outputs that are low in reset and drive the NOR2 latch that holds the decision.
 
 The tail and the reset devices are driven by two inverters of opposite skew. The tail inverter (M1, M2) switches at a lower clock level than the reset inverter (M3, M4), so the tail turns on before the reset lets go on a rising edge. This overlap lasts for one clock edge. It also gives the noise testbench a held clock level at which the tail is fully on while the reset conducts, as described below.
 
 Testbenches
 -----------
 
-Each testbench instantiates the front end, both cdac halves with every bottom plate at vref behind 10 ohm, a 1 ohm supply, kit buffers on sample and compclk, and a NOR2 latch on the outputs. Every figure is printed as ``name = number`` for the sign-off command.
+Each testbench instantiates the front end, a 1 ohm supply, kit buffers on sample and compclk, and a NOR2 latch on the outputs. The decision-time and offset decks share benches/comparator_bench.spice, which loads each top plate with a cdac half behind a dacdriver, as in the converter. Every figure is printed as ``name = number`` for the sign-off command.
 
 comparator_delay
-    The switches sample the test levels (common mode plus and minus 0.5 mV) once, and 1 Meg resistors then hold the top plates at those levels while leaving them as good as floating during a decision. The decision time runs from compclk crossing vdd/2 at the front end to the winning output crossing vdd/2, on the second clock cycle. Both polarities are run and the larger time is printed as ``decision_ns``. The run fails if the other output rises.
+    The switches sample the common mode plus and minus 0.5 mV once, and 1 G then holds the input sources on the top plates with less than 1 uV of drift during the run. Before the first evaluation the 77-unit bottom plate of the side that must lose is pulled to vss, so the first decision is taken at about -70 mV and has the opposite sign. That plate returns to vref on the falling clock edge after it, as a conversion switches, and the second evaluation is measured with the kickback of the first still on the floating top plates. The decision time runs from compclk crossing vdd/2 at the front end to the winning output crossing vdd/2. Both polarities are run and the larger time is printed as ``decision_ns``. The run fails if the first decision does not have the sign of the step or if the other output rises.
 
 comparator_noise
-    The figure is an estimate from .noise, because the devices are silent in a transient. A short transient with 1 mV at the input gives the integration time, from the clock edge to the first latch node falling through vdd/2, and the first-stage output level at that moment (the trip level). A bisection on the DC level of compclk, driven from the 50 ohm clock source without the kit buffer, then holds the first stage at that trip level with tail and reset both conducting. At that point an AC run gives the first-stage gain, and .noise integrates the input-referred density of the first-stage output from 1 kHz to 1/(2 T_int). The bench resistors are noiseless, because the sampled kT/C of the top plates is budgeted apart from the comparator. The run fails if the held point misses the trip level by more than 50 mV or if the first-stage gain is below 2.
+    The figure is an estimate from .noise, because the devices are silent in a transient. A short transient with 1 mV at the input gives the integration time, from the clock edge to the first latch node falling through vdd/2, and the first-stage output level at that moment (the trip level). A bisection on the DC level of compclk, driven from the 50 ohm clock source without the kit buffer, then holds the first stage at that trip level with tail and reset both conducting. At that point an AC run gives the first-stage gain, and .noise integrates the input-referred density of the first-stage output from 1 kHz to 1/(2 T_int). The bench resistors are noiseless, because the sampled kT/C of the top plates is budgeted apart from the comparator. The run fails if the held point misses the trip level by more than 50 mV or if the first-stage gain is below 2. The converter configuration loads the top plates with the two cdac halves (benches/comparator_noise.sp). The front-end configuration loads each with one cap_cmim of a cdac half's total area, 39.25 x 39.25 um with its bottom plate at vref (benches/frontend_noise.sp). Both share benches/comparator_noise_bench.spice.
 
 comparator_offset
-    A bisection over plus and minus 40 mV of differential input at 0 V common mode, where the first-stage gain is lowest, finds the threshold in 10 steps to 0.08 mV. Each step samples the levels, evaluates once and reads the outputs. The run fails if both or neither output is high, or if the threshold lies outside the search range. The sign-off command runs it on 16 mismatch samples.
+    The threshold is searched twice at each common mode, once after a first decision of negative sign and once after a positive one, each set through the 77-unit bottom plate as in comparator_delay. The first search takes 8 steps over plus and minus 30 mV, the second 5 steps over plus and minus 4 mV around the first result, both to 0.23 mV. Each step samples the level, takes the opposite decision, returns the plate and reads the outputs 17.5 ns into the second evaluation. The threshold that lies further from zero is printed as ``offset_mv``, so any memory of the last decision is in the figure, and the difference is printed as ``hysteresis_mv``. The run fails if a first decision does not have the sign of its step, if both or neither output is high, or if a threshold lies at the edge of its search range. The sign-off command runs it on 16 mismatch samples at the typical corner.
 
 Results
 -------

@@ -16,8 +16,8 @@ OUT = Path("doc")
 CORNERS = ("typical", "slow", "fast")
 
 
-def log(bench, corner):
-    path = RUNS / bench / corner / "run.log"
+def log(bench, corner, name="run.log"):
+    path = RUNS / bench / corner / name
     if not path.is_file():
         sys.exit(f"plots: {path} is missing; run signoff first")
     return path.read_text(errors="replace")
@@ -33,7 +33,7 @@ def dc_transfer():
         error.plot(inputs, measure.endpoint_deviation(inputs, codes)[0], "o-", label=corner)
     transfer.set_ylabel("output code")
     transfer.legend()
-    transfer.set_title("dc_linearity, schematic, design weights")
+    transfer.set_title("dc_linearity, extracted front end, design weights")
     error.axhline(2, color="grey", linestyle="--")
     error.axhline(-2, color="grey", linestyle="--")
     error.set_ylabel("from endpoint line (LSB)")
@@ -43,7 +43,7 @@ def dc_transfer():
 
 
 def conversion():
-    text = log("conversion", "typical")
+    text = log("conversion", "typical", "command.log")
     _, cycles = measure.record(text)
     codes = measure.output_codes(measure.decisions(text)[0])
     fit, residual = measure.sine_fit(codes, cycles)
@@ -54,7 +54,7 @@ def conversion():
     record.plot(fine, fit[0] * np.sin(phase) + fit[1] * np.cos(phase) + fit[2], color="grey", linewidth=0.8)
     record.plot(index, codes, "o")
     record.set_ylabel("output code")
-    record.set_title(f"conversion, schematic, typical: SINAD {measure.sinad_db(codes, cycles):.1f} dB")
+    record.set_title(f"conversion, extracted front end, typical: SINAD {measure.sinad_db(codes, cycles):.1f} dB")
     error.stem(index, residual)
     error.set_ylabel("residual (LSB)")
     error.set_xlabel("sample")

@@ -46,3 +46,23 @@ def test_conversion_in_the_other_order():
 def test_parse_values_reads_figures_and_skips_text():
     values = stress.parse_values("vmax_1 = 1.25e+00\nnot a figure\nron_a = -3.5e-03 extra\n")
     assert values == {"vmax_1": 1.25, "ron_a": -3.5e-3}
+
+
+def test_startup_watches_both_power_up_states():
+    devices = stress.read_switch(CASES / "bootswitch_good.spice")
+    bench = stress.Bench(devices, 1.2)
+    stop = bench.startup()
+    stimuli = {pair.stimulus for pair in bench.pairs}
+    assert stimuli == {"power-up, sample high", "power-up, sample low"}
+    assert len(bench.tracking) == 2 * len(stress.STARTUP_LEVELS)
+    assert stop > stress.STARTUP_RAMP + stress.TRACK
+
+
+def test_startup_holds_sample_high_through_the_ramp():
+    devices = stress.read_switch(CASES / "bootswitch_good.spice")
+    bench = stress.Bench(devices, 1.2)
+    bench.startup()
+    high = next(line for line in bench.lines if line.startswith("vlogic_high"))
+    low = next(line for line in bench.lines if line.startswith("vlogic_low"))
+    assert f"{stress.STARTUP_RAMP:.6e} 1.2" in high
+    assert f"{stress.STARTUP_RAMP:.6e}" not in low

@@ -186,24 +186,24 @@ C {lab_pin.sym} 700 1800 0 0 {name=l130 lab=control}
 C {lab_pin.sym} 740 1830 0 0 {name=l131 lab=gate}
 C {lab_pin.sym} 740 1800 0 0 {name=l132 lab=top}
 T {boosts the gate} 660 1860 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 980 1800 0 0 {name=M34 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 980 1800 0 0 {name=M34 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1000 1770 0 0 {name=l133 lab=gate}
 C {lab_pin.sym} 960 1800 0 0 {name=l134 lab=control}
 C {lab_pin.sym} 1000 1830 0 0 {name=l135 lab=bottom}
 C {lab_pin.sym} 1000 1800 0 0 {name=l136 lab=bottom}
-T {gate back to vin} 920 1860 0 0 0.2 0.2 {}
+T {gate back to the well, 2 um so the flip outruns the keeper under mismatch} 920 1860 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1240 1800 0 0 {name=M35 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1260 1770 0 0 {name=l137 lab=top}
 C {lab_pin.sym} 1220 1800 0 0 {name=l138 lab=gate}
 C {lab_pin.sym} 1260 1830 0 0 {name=l139 lab=control}
 C {lab_pin.sym} 1260 1800 0 0 {name=l140 lab=top}
 T {keeper, the kick must win} 1180 1860 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 2100 0 0 {name=M36 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 2100 0 0 {name=M36 l=1u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 2070 0 0 {name=l141 lab=control}
 C {lab_pin.sym} 180 2100 0 0 {name=l142 lab=gate}
 C {lab_pin.sym} 220 2130 0 0 {name=l143 lab=bottom}
 C {lab_pin.sym} 220 2100 0 0 {name=l144 lab=bottom}
-T {keeper, the kick must win} 140 2160 0 0 0.2 0.2 {}
+T {keeper, 1 um long so the kick wins under mismatch} 140 2160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 460 2100 0 0 {name=M37 l=1u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 480 2070 0 0 {name=l145 lab=vdd}
 C {lab_pin.sym} 440 2100 0 0 {name=l146 lab=gate}
@@ -214,71 +214,71 @@ C {sg13g2_pr/cap_cmim.sym} 720 2100 0 0 {name=C1 model=cap_cmim w=10e-6 l=10e-6 
 C {lab_pin.sym} 720 2070 0 0 {name=l149 lab=top}
 C {lab_pin.sym} 720 2130 0 0 {name=l150 lab=bottom}
 T {150 fF against about 20 fF on the gate} 660 2160 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 980 2100 0 0 {name=C2 model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 980 2100 0 0 {name=C2 model=cap_cmim w=6.5e-6 l=8.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 980 2070 0 0 {name=l151 lab=control}
 C {lab_pin.sym} 980 2130 0 0 {name=l152 lab=kick}
-T {kick capacitor} 920 2160 0 0 0.2 0.2 {}
+T {kick capacitor, 83 fF so the latch flips on the extracted layout at the slow corner} 920 2160 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1240 2100 0 0 {name=C3 model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1240 2070 0 0 {name=l153 lab=bottom}
-C {lab_pin.sym} 1240 2130 0 0 {name=l154 lab=vss}
+C {lab_pin.sym} 1240 2070 0 0 {name=l153 lab=vss}
+C {lab_pin.sym} 1240 2130 0 0 {name=l154 lab=bottom}
 T {holds the well during the kick} 1180 2160 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 200 2400 0 0 {name=C4 model=cap_cmim w=3.2e-6 l=3.2e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 200 2370 0 0 {name=l155 lab=bottom}
 C {lab_pin.sym} 200 2430 0 0 {name=l156 lab=delay1}
 T {cancels the kick on the well} 140 2460 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 460 2400 0 0 {name=C5 model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 460 2370 0 0 {name=l157 lab=timer}
-C {lab_pin.sym} 460 2430 0 0 {name=l158 lab=vss}
+C {lab_pin.sym} 460 2370 0 0 {name=l157 lab=vss}
+C {lab_pin.sym} 460 2430 0 0 {name=l158 lab=timer}
 T {timer capacitor} 400 2460 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 720 2400 0 0 {name=C6 model=cap_cmim w=1.8e-6 l=1.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 720 2370 0 0 {name=l159 lab=sample}
-C {lab_pin.sym} 720 2430 0 0 {name=l160 lab=vss}
+C {lab_pin.sym} 720 2370 0 0 {name=l159 lab=vss}
+C {lab_pin.sym} 720 2430 0 0 {name=l160 lab=sample}
 T {limits the overshoot} 660 2460 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 980 2400 0 0 {name=C7 model=cap_cmim w=1.8e-6 l=1.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 980 2370 0 0 {name=l161 lab=hold}
-C {lab_pin.sym} 980 2430 0 0 {name=l162 lab=vss}
+C {lab_pin.sym} 980 2370 0 0 {name=l161 lab=vss}
+C {lab_pin.sym} 980 2430 0 0 {name=l162 lab=hold}
 T {limits the overshoot} 920 2460 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1240 2400 0 0 {name=C8 model=cap_cmim w=1.8e-6 l=1.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1240 2370 0 0 {name=l163 lab=ready}
-C {lab_pin.sym} 1240 2430 0 0 {name=l164 lab=vss}
+C {lab_pin.sym} 1240 2370 0 0 {name=l163 lab=vss}
+C {lab_pin.sym} 1240 2430 0 0 {name=l164 lab=ready}
 T {limits the overshoot} 1180 2460 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 200 2700 0 0 {name=C9 model=cap_cmim w=1.8e-6 l=1.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 200 2670 0 0 {name=l165 lab=delay1}
-C {lab_pin.sym} 200 2730 0 0 {name=l166 lab=vss}
+C {lab_pin.sym} 200 2670 0 0 {name=l165 lab=vss}
+C {lab_pin.sym} 200 2730 0 0 {name=l166 lab=delay1}
 T {limits the overshoot} 140 2760 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 460 2700 0 0 {name=C10 model=cap_cmim w=1.8e-6 l=1.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 460 2670 0 0 {name=l167 lab=delay2}
-C {lab_pin.sym} 460 2730 0 0 {name=l168 lab=vss}
+C {lab_pin.sym} 460 2670 0 0 {name=l167 lab=vss}
+C {lab_pin.sym} 460 2730 0 0 {name=l168 lab=delay2}
 T {limits the overshoot} 400 2760 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 720 2700 0 0 {name=C11 model=cap_cmim w=1.8e-6 l=1.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 720 2670 0 0 {name=l169 lab=delay3}
-C {lab_pin.sym} 720 2730 0 0 {name=l170 lab=vss}
+C {lab_pin.sym} 720 2670 0 0 {name=l169 lab=vss}
+C {lab_pin.sym} 720 2730 0 0 {name=l170 lab=delay3}
 T {limits the overshoot} 660 2760 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 980 2700 0 0 {name=C12 model=cap_cmim w=1.8e-6 l=1.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 980 2670 0 0 {name=l171 lab=boost_b}
-C {lab_pin.sym} 980 2730 0 0 {name=l172 lab=vss}
+C {lab_pin.sym} 980 2670 0 0 {name=l171 lab=vss}
+C {lab_pin.sym} 980 2730 0 0 {name=l172 lab=boost_b}
 T {limits the overshoot} 920 2760 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1240 2700 0 0 {name=C13 model=cap_cmim w=1.8e-6 l=1.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1240 2670 0 0 {name=l173 lab=boost}
-C {lab_pin.sym} 1240 2730 0 0 {name=l174 lab=vss}
+C {lab_pin.sym} 1240 2670 0 0 {name=l173 lab=vss}
+C {lab_pin.sym} 1240 2730 0 0 {name=l174 lab=boost}
 T {limits the overshoot} 1180 2760 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 200 3000 0 0 {name=C14 model=cap_cmim w=1.8e-6 l=1.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 200 2970 0 0 {name=l175 lab=delay4}
-C {lab_pin.sym} 200 3030 0 0 {name=l176 lab=vss}
+C {lab_pin.sym} 200 2970 0 0 {name=l175 lab=vss}
+C {lab_pin.sym} 200 3030 0 0 {name=l176 lab=delay4}
 T {limits the overshoot} 140 3060 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 460 3000 0 0 {name=C15 model=cap_cmim w=1.8e-6 l=1.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 460 2970 0 0 {name=l177 lab=discharge}
-C {lab_pin.sym} 460 3030 0 0 {name=l178 lab=vss}
+C {lab_pin.sym} 460 2970 0 0 {name=l177 lab=vss}
+C {lab_pin.sym} 460 3030 0 0 {name=l178 lab=discharge}
 T {limits the overshoot} 400 3060 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 720 3000 0 0 {name=C16 model=cap_cmim w=1.8e-6 l=1.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 720 2970 0 0 {name=l179 lab=direct_b}
-C {lab_pin.sym} 720 3030 0 0 {name=l180 lab=vss}
+C {lab_pin.sym} 720 2970 0 0 {name=l179 lab=vss}
+C {lab_pin.sym} 720 3030 0 0 {name=l180 lab=direct_b}
 T {limits the overshoot} 660 3060 0 0 0.2 0.2 {}
-C {sg13g2_pr/isolbox.sym} 980 3000 0 0 {name=D1 model=isolbox w=6u l=5u spiceprefix=X}
+C {sg13g2_pr/isolbox.sym} 980 3000 0 0 {name=D1 model=isolbox w=7.77u l=8.87u spiceprefix=X}
 C {lab_pin.sym} 980 2940 0 0 {name=l181 lab=bottom}
 C {lab_pin.sym} 980 3000 0 0 {name=l182 lab=vdd}
 C {lab_pin.sym} 980 3060 0 0 {name=l183 lab=vss}
-T {isolated well of m32 m34 m36} 920 3060 0 0 0.2 0.2 {}
+T {isolated well of m32 m34 m36, l and w at the outer edge of the n-ring} 920 3060 0 0 0.2 0.2 {}
 C {ipin.sym} -200 -200 0 0 {name=p1 lab=vin}
 C {opin.sym} -200 -160 0 0 {name=p2 lab=vout}
 C {ipin.sym} -200 -120 0 0 {name=p3 lab=sample}

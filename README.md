@@ -12,7 +12,7 @@ Ikabin is a self-calibrating 10-bit, 1 MS/s successive-approximation ADC in IHP 
         ▲ sample                       drivers swing vref to vss         clk 16 MHz
 ```
 
-One conversion takes 16 cycles of the 16 MHz clock: 4 cycles of tracking onto the top plates with every bottom plate at vref, then 12 bit cycles. The comparator evaluates while the clock is high. On the falling edge the sequencer registers the decision dk and, for k = 11 down to 1, switches capacitor ck on the higher side from vref to ground. The top-plate common mode therefore falls from 0.5 V toward ground, and the comparator has a PMOS input pair. Because the comparator resets on the edge that registers its decision, a latch of two kit NOR2 gates holds the decision until the next evaluation.
+One conversion takes 16 cycles of the 16 MHz clock. The top plates track the input from the start of cycle 0 with every bottom plate at vref, and the switches open on the falling edge of cycle 3, half a cycle before the first evaluation, so the held step has settled when d11 is taken. The comparator evaluates while the clock is high in cycles 4 to 15. On the falling edge the sequencer registers the decision dk and, for k = 11 down to 1, switches capacitor ck on the higher side from vref to ground. The top-plate common mode therefore falls from 0.5 V toward ground, and the comparator has a PMOS input pair. Because the comparator resets on the edge that registers its decision, a latch of two kit NOR2 gates holds the decision until the next evaluation. A comparator that does not resolve leaves the latch in its last state, so an unresolved decision repeats the previous one, which the redundancy of the next capacitors absorbs.
 
 ## Results
 
