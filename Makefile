@@ -77,6 +77,7 @@ clean:
 
 # datasheet plots from the last signoff run, committed with this generator
 plots: layout
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
 	PYTHONPATH=. $(PYTHON) doc/plots.py
 	$(KLAYOUT_PYTHON) doc/layout_plot.py build/layout/frontend.gds doc/frontend_layout.png frontend
 

@@ -110,18 +110,18 @@ The first cut on the schematic was read as a design review (the netlists, the SP
    * - F2
      - minor
      - The decision-time and offset decks repeated one polarity on a top plate held through 1 Meg, so the kickback of an opposite decision and any latch memory never showed.
-     - Each measured decision follows one of the opposite sign at about 70 mV, set and removed through the 77-unit bottom plate of one DAC half. The offset deck searches the threshold after a negative and after a positive decision and keeps the larger.
+     - After 60 ns of tracking, each measured decision follows one of the opposite sign at about 70 mV, set and removed through the 77-unit bottom plate of one DAC half. The offset deck searches the threshold after a negative and after a positive decision and keeps the one further from zero.
      - ``comparator_delay`` at the slow corner and ``comparator_offset`` at three common modes.
    * - F3
      - serious
      - A power-up with sample high leaves the floating latch of the bootswitch unset, and its first falling edge lifts control above top by most of vdd.
-     - A latch state defined by the supply ramp.
-     - ``make stress``, power-up with sample high and low at the slow and fast corners.
+     - The stress bench powers the switch up with sample high and with sample low, and every converter bench now powers the whole converter up from zero, so each run starts from a power-up with sample high. No circuit change was needed for a 1 us ramp. A 10 us ramp with sample low at the fast corner still takes 26 terminal pairs over the limit (1.89 V against 1.42 V) in a run by hand and stands in the pending list.
+     - ``make stress`` (power-up decks with a 1 us ramp at the slow and fast corners) and every converter bench.
    * - F4
      - serious
      - The ripple staircase stopped at the slow corner with "timestep too small" at the isolbox junction, and Magic has no extraction rule for the isolbox.
-     - A defined conductance on the well in every phase, and the project's own extracted netlist (Magic's capacitance extraction with the drawn isolbox added).
-     - ``supply_ripple`` at the slow corner, ``signoff/frontend.toml``.
+     - The project's own extracted netlist (layout/extract.py, Magic's capacitance extraction with each drawn isolbox added), matched to the schematic by the extraction check. No device gives the well the defined conductance of 1 GOhm that helped in runs by hand, so the operating point is reached from an unpowered circuit instead (the converter benches power up from zero). The sign-off LVS cannot read an isolbox, and the kit's KLayout deck (``make lvs``) stands in.
+     - ``supply_ripple`` at the slow corner, ``signoff/frontend.toml``, ``make lvs``.
    * - F5
      - serious
      - The held step grows with the input and hold leakage at 85 C moves the outer codes, and a model built from DAC steps carries neither.

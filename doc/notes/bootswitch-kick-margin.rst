@@ -62,3 +62,10 @@ Fix
 c2 is 6.5 x 8.5 um (83 fF), the largest that fits between c4's TopMetal1 and the landing of control without moving either. The keepers are unchanged, because a longer m36 would widen the isolbox. A narrower m36 (0.15 um) was tried at the slow corner together with the larger c2, but that run stopped in its operating point at the isolbox junction (dinner) and gave no answer.
 
 The stress bench (``make stress``) passes with the larger c2, and its figures at the fast corners are within 0.03 mV and 0.2 ohm of those with 5 x 5 um. The drawn cell passes drc and pex in ``signoff run signoff/frontend.toml --only drc,pex``.
+
+Mismatch
+--------
+
+With c2 at 6.5 x 8.5 um, the comparator_offset bench on the extracted front end (``signoff sim signoff/ikabin.toml comparator_offset --corner typical --samples 16 --at vcm=0.0``) still failed in mismatch sample 10: the first decision at +10 mV did not have the sign of the step. The waveform of that sample showed the gate of the p-side switch at about 1.0 V above its well after sample fell, so that switch stayed closed while the n-side switch opened. dc_linearity at the slow corner gave codes 294 and 939 for -0.54 and +0.9 V where 231 and 979 belong, an endpoint error of 71.8 LSB, which points at the same failure in single conversions.
+
+On that sample, a hand run of one step with m34 at 2 um instead of 1 um, one with m36 at 1 um long instead of 0.5 um, and one with both, each opened the switch (gate within 12 mV of the well 30 ns after sample fell). Both changes are kept. m34 pulls the gate to the well twice as hard once control rises, and the longer m36 holds control back half as hard, so the flip no longer depends on a few tens of millivolts of lift. The isolbox grows to 8.87 x 7.77 um. With both changes all 16 mismatch samples of that run give a threshold, dc_linearity at the slow corner gives 0.8 LSB and 1.9692 Vpp, ``make stress`` passes, and ``make lvs`` matches.
