@@ -64,9 +64,12 @@ Sizing
    * - c2, kick capacitor
      - 6.5 x 8.5 um
      - 83 fF against about 20 fF on control, 12 fF of it wiring, so the kick still flips the latch on the extracted layout
+   * - m34
+     - 2 um / 0.13 um
+     - pulls the gate to the well fast enough that the flip outruns the keeper under mismatch
    * - m35, m36, keepers
-     - 0.3 um / 0.5 um
-     - hold the latch through well motion, weak enough for the kick
+     - 0.3 um / 0.5 um, 0.3 um / 1 um
+     - hold the latch through well motion, weak enough for the kick; m36 is the one the kick must beat
    * - c3, anchor
      - 8 x 8 um
      - holds bottom while the latch is set
@@ -77,7 +80,7 @@ Sizing
      - 1.8 x 1.8 um
      - limit the overshoot of the small logic nodes, which reached vdd + 0.13 V at the slow corner
    * - d1, isolbox of m32, m34, m36
-     - 8.37 x 7.77 um
+     - 8.87 x 7.77 um
      - outer edge of the drawn n-ring, as the kit defines the device
 
 The n-ring is tied to vdd. The PMOS devices m33, m35 and m37 have their n-well at top, which reaches vin + vdd against the substrate. That well-to-substrate junction is not a terminal of the kit's MOS model, so the stress check does not see it. The capacitors with one plate on vss (c3, c5 to c16) have vss as their first, top plate, because the layout shares one TopMetal1 plane among them.
@@ -208,7 +211,7 @@ Checked with a scratch configuration of kind analog holding the cell alone (``si
    * - lvs
      - fails while reading the schematic, because the sign-off tool has no device kind for the isolbox
 
-With d1 at the outer edge of the n-ring (8.37 x 7.77 um) ``make lvs``, the kit's KLayout deck on the front end, reports a match with 131 devices and 57 nets on each side. The note on the extraction and LVS of the isolated well gives the evidence and the commands for the own netlist.
+With d1 at the outer edge of the n-ring (8.87 x 7.77 um) ``make lvs``, the kit's KLayout deck on the front end, reports a match with 131 devices and 57 nets on each side. The note on the extraction and LVS of the isolated well gives the evidence and the commands for the own netlist.
 
 Extracted front end
 -------------------
@@ -236,4 +239,4 @@ The latch flip was checked in hand runs of the dc_linearity deck on the extracte
 Limits of the check
 -------------------
 
-With d1 at 8.37 x 7.77 um the operating point of ``signoff sim signoff/ikabin.toml dc_linearity --corner slow`` on the extracted front end fails with "Timestep too small" at the isolbox junction (dinner) of xswitchp, while the same deck with d1 at 7.57 x 6.97 um converges. The slow-corner dc_linearity figure is therefore not measured. The stress check covers the schematic without mismatch, not the extracted layout. It does not cover the n-well of top against the substrate, or hold leakage. Power-up is covered for a 1 us supply ramp only. In hand runs of the power-up deck a 10 us ramp with sample low at the fast corner left the latch set through hold, and its first rising edge of sample took m33's drain to gate to 1.89 V against 1.42 V. That case is not met; the note on the latch state at power-up lists the cures tried.
+The operating point of the converter with every source at its level failed at the slow corner with "Timestep too small" at the isolbox junction (dinner), so the converter benches power the circuit up from zero (see the note on the operating point of the converter benches). Under mismatch the latch flip of c2 alone was not enough, and m34 and m36 were changed (see the note on the kick margin). The stress check covers the schematic without mismatch, not the extracted layout. It does not cover the n-well of top against the substrate, or hold leakage. Power-up is covered for a 1 us supply ramp only. In hand runs of the power-up deck a 10 us ramp with sample low at the fast corner left the latch set through hold, and its first rising edge of sample took m33's drain to gate to 1.89 V against 1.42 V. That case is not met; the note on the latch state at power-up lists the cures tried.

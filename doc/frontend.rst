@@ -111,7 +111,9 @@ All figures come from the schematic netlists through ``signoff sim signoff/ikabi
 
 The offset over 16 mismatch samples at the typical corner and 0 V common mode spans -6.4 mV to 7.1 mV as mean plus and minus three sigma, against the limit of plus and minus 20 mV.
 
-Planted fault
--------------
+Planted faults
+--------------
 
-tests/faults/comparator_tail_width.patch narrows the tail M5 from 2 um to 0.2 um, a tenfold slip in the width. Applied to a copy of the project, it raises decision_ns at the slow corner to 12.4 ns, 14.1 ns and 25.3 ns at 0, 0.25 and 0.5 V, so comparator_delay fails at every point where it is judged.
+tests/faults/comparator_tail_width.patch narrows the tail M5 from 2 um to 0.2 um, a tenfold slip in the width. Applied to a copy of the project by ``signoff run signoff/ikabin.toml``, it must make comparator_delay fail at the slow corner.
+
+tests/faults/layout_input_via.patch leaves out the via1 that joins the metal2 route of the comparator's positive input to the metal1 riser of the gates of M6, so those gates float. Applied to a copy of the project by ``signoff run signoff/frontend.toml``, the layout is rebuilt and ``make lvs`` must report a mismatch. The sign-off command's own LVS cannot serve here (see Layout), and its extraction check stops on the mismatch as a check that cannot run rather than failing, so the fault is caught by the stand-in.

@@ -1,6 +1,6 @@
 # Ikabin datasheet
 
-Ikabin is a 10-bit, 1 MS/s differential SAR ADC in IHP SG13G2 with a sub-radix-2 capacitor DAC and monotonic switching. This sheet describes the converter core on transistors with its sequencer. Every figure comes from the schematic netlists (no layout is drawn yet) and is reconstructed with the design weights, before calibration. The `signoff run` figures are those of one `make test` on a clean clone of the committed sources.
+Ikabin is a 10-bit, 1 MS/s differential SAR ADC in IHP SG13G2 with a sub-radix-2 capacitor DAC and monotonic switching. This sheet describes the converter core on transistors with its sequencer. The front end (comparator and both sampling switches) is drawn, and every `signoff run` figure below comes from the extracted front end with the DAC, drivers and logic boundary from their schematics, in RUNREF. Codes are reconstructed with the design weights, before calibration.
 
 ## Operating conditions
 
@@ -29,17 +29,18 @@ Ikabin is a 10-bit, 1 MS/s differential SAR ADC in IHP SG13G2 with a sub-radix-2
 
 | Figure | Condition | Min | Typ | Max | Limit | Run |
 |---|---|---|---|---|---|---|
-| DC endpoint error, inner four of six inputs | +-90% of full scale, every corner | | 0.4 | 0.4 | 2 LSB | dc_linearity, `signoff run` |
-| Differential full scale | every corner | 1.976 | 1.976 | 1.976 | 1.9 to 2.05 Vpp | dc_linearity, `signoff run` |
-| SINAD | -1 dBFS, 13/32 fs, 32 samples, typical | | 62.5 | | 57 dB min | conversion, `signoff run` |
-| Power of analog blocks, drivers and reference | 1 MS/s, typical | | 11.0 | | 60 uW | conversion, `signoff run` |
-| Code shift under supply ripple | 30 mVpp, 5.3 MHz square, typical and fast (slow not measured) | | 0 | 0 | 1.5 LSB | supply_ripple, `signoff run` |
-| Comparator noise, estimate from .noise | vcm 0 to 0.5 V, every corner | 142 | 205 | 249 | 400 uV | comparator_noise, `signoff run` |
-| Comparator decision time at 1 mV | slow corner, vcm 0 to 0.5 V | 2.55 | 3.03 | 6.05 | 10 ns | comparator_delay, `signoff run` |
-| Comparator offset, mean +-3 sigma | 16 mismatch samples, typical | -6.4 | | 7.1 | +-20 mV | comparator_offset, `signoff run` |
-| Sampling switch Ron | vin 0 to 1.0 V, every corner and ff, 85 C, 1.08 V | 243 | 253 | 333 | 500 ohm | `python3 -m benches.stress --corner ...` |
+| DC endpoint error, inner four of six inputs | +-90% of full scale, every corner | DCL_MIN | DCL_T | DCL_MAX | 2 LSB | dc_linearity, extracted |
+| Differential full scale | every corner | FS_MIN | FS_T | FS_MAX | 1.9 to 2.05 Vpp | dc_linearity, extracted |
+| SINAD | -1 dBFS, 13/32 fs, 32 samples, typical | | SINAD | | 57 dB min | conversion, extracted |
+| Power of analog blocks, drivers and reference | 1 MS/s, typical | | POWER | | 60 uW | conversion, extracted |
+| Code shift under supply ripple | 30 mVpp, 5.3 MHz square, every corner | RIP_MIN | RIP_T | RIP_MAX | 1.5 LSB | supply_ripple, extracted |
+| Comparator noise, estimate from .noise | vcm 0 to 0.5 V, every corner | NZ_MIN | NZ_TT | NZ_MAX | 400 uV | comparator_noise, extracted |
+| Comparator decision time at 1 mV | slow corner, vcm 0 to 0.5 V, after an opposite decision | DLY_MIN | | DLY_S | 10 ns | comparator_delay, extracted |
+| Comparator offset, mean +-3 sigma | 16 mismatch samples, typical, vcm 0 to 0.5 V | OFS_MIN | | OFS_MAX | +-20 mV | comparator_offset, extracted |
+| Sampling switch Ron | vin 0 to 1.0 V, every corner and ff, 85 C, 1.08 V | 243 | 253 | 333 | 500 ohm | `python3 -m benches.stress`, schematic |
+| Front-end area and wiring | drawn front end | | FE_AREA um2, FE_WIRING fF | | | `signoff run signoff/frontend.toml`, extracted |
 
-The typical column of the comparator rows gives the typical corner at 0 V common mode (noise) and the middle of the three common modes (delay).
+The typical column of the comparator noise gives the typical corner at 0 V common mode.
 
 ## Curves
 
@@ -47,4 +48,6 @@ The typical column of the comparator rows gives the typical corner at 0 V common
 
 ![32 conversions of a -1 dBFS sine at the typical corner, with the fitted sine and the residual](conversion.png)
 
-Both plots are written by `doc/plots.py` (`make plots`) from the logs of the sign-off runs named in the table.
+![The drawn front end: switch xswitchp, the comparator on the axis and switch xswitchn, mirrored](frontend_layout.png)
+
+The first two plots are written by `doc/plots.py` from the logs of the sign-off run named above, and the layout by `doc/layout_plot.py` from build/layout/frontend.gds, both by `make plots`.
