@@ -75,7 +75,7 @@ Running
 Results
 -------
 
-The results below come from ``python3 -m benches.crossings -j 4``, started on 2026-12-21 at 00:45 UTC, and for the comparator benches at ff_85_1v08, ss_85_1v08 and ff_m40_1v32 from ``python3 -m benches.crossings -j 4 --corner ff_85_1v08 --corner ss_85_1v08 --corner ff_m40_1v32 --bench comparator_delay --bench comparator_noise``, started at 01:20 UTC. Both ran on the schematics (no layout, no mismatch, design weights), with the work tree at commit 566c5ad and changes not yet committed in the bootswitch and comparator schematics. Every bench used the bootswitch schematic of 00:26 UTC. The comparator benches used the comparator schematic of 00:56 UTC (latch inputs M10 and M11 of 16 um, cross-coupled M12 to M15 of 2 um, integration capacitors C1 and C2 of 3.5 x 3.5 um), and dc_linearity used the one of 00:44 UTC, which differs in M12 to M15 of 1 um and C1 and C2 of 5 x 5 um. Times are wall times, with four simulations of these runs and six to ten others on the 8 cores.
+The results below come from ``python3 -m benches.crossings -j 3``, started on 2026-12-21 at 02:29 UTC on commit d288275 (the released circuits), beside other simulations on the 8 cores. The comparator benches and dc_linearity ran on the extracted front end (the configuration gives the front end its ``layout`` and ``extracted`` keys, as the sign-off configuration does), with the DAC, drivers and logic boundary from their schematics. The stress bench ran on the bootswitch schematic. No run used mismatch, and codes are reconstructed with the design weights. The whole run took 30.6 minutes of wall time.
 
 .. list-table::
    :header-rows: 1
@@ -87,99 +87,39 @@ The results below come from ``python3 -m benches.crossings -j 4``, started on 20
      - dc_linearity (LSB, Vpp)
      - stress (V, limit)
    * - ff_85_1v08
-     - 1.88 / 2.07 / 2.68
-     - 251 / 237 / 241
+     - 2.90 / 3.20 / 4.16
+     - 209 / 192 / 196
      - 2.08
-     - 0.6, 1.9798
+     - 0.4, 1.9629
      - 1.104, 1.18
    * - ss_85_1v08
-     - 2.76 / 3.10 / 4.59
-     - 218 / 211 / 218
+     - 4.37 / 4.87 / 7.03
+     - 191 / 182 / 188
      - 3.26
-     - no figure: operating point stopped
+     - 0.8, 1.9692
      - 1.121, 1.18
    * - ff_m40_1v32
-     - 1.23 / 1.33 / 1.64
-     - 174 / 164 / 164
+     - 1.82 / 1.97 / 2.43
+     - 152 / 142 / 142
      - 1.67
-     - 0.6, 1.9798
+     - 0.4, 1.9671
      - 1.350, 1.42
    * - ss_m40_1v08_bcs
-     - 2.40 / 2.84 / wrong decision
-     - 155 / 151 / 142
+     - 3.90 / 4.52 / 8.34
+     - 136 / 125 / 123
      - 2.73
-     - 0.6, 1.9798
+     - 0.8, 1.9650
      - 1.139, 1.18
    * - ff_85_1v32_wcs
-     - 1.45 / 1.55 / 1.80
-     - 243 / 238 / 226
+     - 2.22 / 2.38 / 2.78
+     - 205 / 194 / 193
      - 1.86
-     - 0.8, 1.9798
+     - 0.6, 1.9671
      - 1.345, 1.42
 
-The dac_settling column gives the c11 step's settling time to within its tolerance (settle_ns). The worst later step error was under 5 uV at every crossing, and the largest differential settling time was 2.55 ns (ss_85_1v08). Every stress run kept the switch's on-resistance at most 370 ohm (ss_85_1v08 at 1.0 V) and its tracking error under 1 uV.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Bench
-     - ff_85_1v08
-     - ss_85_1v08
-     - ff_m40_1v32
-     - ss_m40_1v08_bcs
-     - ff_85_1v32_wcs
-   * - comparator_delay
-     - 1.1 min
-     - 1.1 min
-     - 1.2 min
-     - 2.0 min
-     - 1.6 min
-   * - comparator_noise
-     - 1.0 min
-     - 0.9 min
-     - 0.8 min
-     - 2.2 min
-     - 0.9 min
-   * - dac_settling
-     - 1.0 min
-     - 3.8 min
-     - 1.8 min
-     - 2.2 min
-     - 1.3 min
-   * - dc_linearity
-     - 8.9 min
-     - 0.2 min (stopped)
-     - 9.5 min
-     - 9.2 min
-     - 9.2 min
-   * - stress
-     - 1.5 min
-     - 2.5 min
-     - 3.0 min
-     - 2.6 min
-     - 1.9 min
-
-The whole run of 00:45 UTC took 19.4 minutes.
-
-Misses
-------
-
-Two crossings stop a block:
-
-- ss_85_1v08, dc_linearity: the operating point fails with "Timestep too small" at the inner junction of the bootswitch's isolbox (``xcore.xfrontend.xswitchp.xd1``), so the rows dc_linearity and full_scale have no figure at this crossing. This is the failure of the isolated well that also stops supply_ripple at the slow corner.
-- ss_m40_1v08_bcs, comparator_delay at 0.5 V common mode: compp rose with the negative 1 mV overdrive, so the comparator decided wrongly after a decision of the opposite sign. The decisions at 0 and 0.25 V took 2.40 and 2.84 ns.
-
-Every other figure meets its limit. The slowest decision, 4.59 ns at ss_85_1v08 and 0.5 V, is under the 10 ns of the slow corner, and the largest noise, 251 uV, is under 400 uV.
+Every figure meets its limit, and every bench ran to its end at every crossing. The slowest decision, 8.34 ns at ss_m40_1v08_bcs and 0.5 V, is under the 10 ns that binds at the slow corner, and the largest noise, 209 uV, is under 400 uV. The dac_settling column gives the c11 step's settling time to within its tolerance (settle_ns). The worst later step error was under 5 uV at every crossing. The switch's on-resistance stayed at most 385 ohm (ss_85_1v08 at 1.0 V) and its tracking error under 1 uV. The slowest single bench was dc_linearity at 6.6 to 7.3 minutes.
 
 Earlier runs
 ------------
 
-The run of 00:45 UTC first ran the comparator benches at ff_85_1v08, ss_85_1v08 and ff_m40_1v32 on the comparator of 00:44 UTC. They gave decision times of 1.96 / 2.15 / 2.79, 3.02 / 3.41 / 5.08 and 1.31 / 1.43 / 1.77 ns and noise of 238 / 226 / 230, 218 / 200 / 206 and 174 / 164 / 157 uV, all within their limits.
-
-A first run, started on 2026-12-21 at 00:00 UTC with ``python3 -m benches.crossings -j 3``, used the comparator with latch inputs of 8 um. Its dc_linearity runs used the bootswitch as it stood at 23:38 UTC and its other benches the bootswitch as changed at 00:03 UTC. It found three more misses, which the later runs no longer show:
-
-- ss_m40_1v08_bcs, dc_linearity: 409.2 LSB and 1.8018 Vpp, with decision words that held all zeros or all ones (the comparator did not resolve, so each decision repeated the one before).
-- ss_m40_1v08_bcs, comparator_delay at 0 and 0.25 V common mode: the first decision, at about 70 mV, came out of the wrong sign; at 0.5 V the decision took 5.35 ns.
-- ss_m40_1v08_bcs, stress: 1.309 V drain to gate on m33 against 1.18 V, with a top plate left at 816.5 mV before tracking.
-
-In the same run dc_linearity stopped with "Timestep too small" at the isolbox at ff_85_1v08 as well as at ss_85_1v08, in both cases during the transient.
+Two earlier runs of the same command, started at 00:00 and 00:45 UTC on circuits that were changed afterwards, ran on the schematic front end and found misses that the released circuits no longer show. At ss_85_1v08 (and in the first run also ff_85_1v08) dc_linearity stopped with "Timestep too small" at the inner junction of the bootswitch's isolbox, which the power-up of the converter benches from zero now avoids. At ss_m40_1v08_bcs the comparator decided wrongly at 0.5 V common mode after a decision of the opposite sign, and in the first run dc_linearity gave 409.2 LSB and 1.8018 Vpp there and the stress bench 1.309 V on m33 against 1.18 V. The comparator has since been resized for its extracted latch load, the switch's kick margin raised, and the comparator benches track for 60 ns. The notes on these design failures give the details.

@@ -67,53 +67,52 @@ The drawn front end is checked by ``signoff run signoff/frontend.toml``: DRC in 
 Results
 -------
 
-All figures come from the schematic netlists through ``signoff sim signoff/ikabin.toml BENCH --corner CORNER``, with the mismatch samples from ``--samples 16``.
+The extracted figures come from the ``.ci/run`` of commit 2b64122 on a clean clone (``signoff run`` of both configurations), on the project's own extraction of the drawn front end with the DAC, drivers and logic boundary from their schematics. The schematic figures come from ``signoff sim signoff/ikabin.toml BENCH --corner CORNER --schematic`` on the same sources, run by hand on 2026-12-21 between 02:19 and 03:18 UTC. Where no schematic figure is given, that run was not made or was stopped to free the machine.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - Corner
-     - 0 V
-     - 0.25 V
-     - 0.5 V
+     - Schematic, vcm 0 / 0.25 / 0.5 V
+     - Extracted, vcm 0 / 0.25 / 0.5 V
      - Limit
-   * - noise_uv
+   * - noise_uv (converter configuration)
      - typical
-     - 205
-     - 192
-     - 193
+     - 203.1 / 192.8 / 192.4
+     - 168.6 / 166.2 / 157.8
      - 400
-   * - noise_uv
+   * - noise_uv (converter configuration)
      - slow
-     - 156
-     - 143
-     - 142
+     - 154.9 / 143.3 / 142.1
+     - 136.2 / 124.9 / 123.3
      - 400
-   * - noise_uv
+   * - noise_uv (converter configuration)
      - fast
-     - 249
-     - 237
-     - 237
+     - 242.6 / 240.5 / 225.9
+     - 216.7 / 193.7 / 193.3
      - 400
-   * - stage1_gain
-     - typical, slow, fast
-     - 7.7, 13.3, 3.7
-     - 12.9, 25.2, 5.4
-     - 19.7, 36.2, 6.2
-     - 2 (floor)
+   * - noise_uv (front end alone)
+     - worst of the three corners
+     - not run
+     - 216.7 at fast, 0 V
+     - 400
    * - decision_ns
      - slow
-     - 2.55
-     - 3.03
-     - 6.05
+     - 2.46 / 2.92 / 5.74
+     - 3.97 / 4.60 / 8.63
      - 10
+   * - offset_mv, mean +-3 sigma of 16 samples
+     - typical
+     - not run
+     - -5.77 to 4.08 (worst at 0 V)
+     - +-20
 
-The offset over 16 mismatch samples at the typical corner and 0 V common mode spans -6.4 mV to 7.1 mV as mean plus and minus three sigma, against the limit of plus and minus 20 mV.
+The extracted noise is lower than the schematic's because the drawn latch nodes carry about 31 fF each, so the latch trips later and the first stage integrates longer. The same load makes the decision slower, most at 0.5 V common mode. The converter figures on the extracted front end are in the README's results table (dc_linearity 0.4 to 0.8 LSB, full scale 1.9671 to 1.9692 Vpp, SINAD 62.18 dB, 17.50 uW, ripple shift at most 0.159 LSB). On the schematic front end, dc_linearity at the slow corner stopped with "Timestep too small" in its transient, and the other converter benches were not rerun on the schematic after the last change of the switch. The front end covers 7537 um2 as its bounding box and carries 606.9 fF of wiring capacitance in the sign-off command's figure.
 
 Planted faults
 --------------
 
-tests/faults/comparator_tail_width.patch narrows the tail M5 from 2 um to 0.2 um, a tenfold slip in the width. Applied to a copy of the project by ``signoff run signoff/ikabin.toml``, it must make comparator_delay fail at the slow corner.
+tests/faults/comparator_tail_width.patch narrows the tail M5 from 2 um to 0.2 um in the schematic and in the layout script, a tenfold slip in the width. Applied to a copy of the project by ``signoff run signoff/ikabin.toml``, it is meant to make comparator_delay fail at the slow corner. Since the front end is simulated from its extraction, the slip must be drawn as well, and the 0.2 um device that the kit's generator draws no longer reaches its guard ring and the vdd rail, so the extracted front end stops matching the schematic (58 nets against 55) and comparator_delay gives no value rather than a miss. The fault stands as a listed miss in signoff/pending until a comparator slip that keeps the drawn connectivity replaces it.
 
 tests/faults/layout_input_via.patch leaves out the via1 that joins the metal2 route of the comparator's positive input to the metal1 riser of the gates of M6, so those gates float. Applied to a copy of the project by ``signoff run signoff/frontend.toml``, the layout is rebuilt and ``make lvs`` must report a mismatch. The sign-off command's own LVS cannot serve here (see Layout), and its extraction check stops on the mismatch as a check that cannot run rather than failing, so the fault is caught by the stand-in.

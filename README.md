@@ -16,20 +16,20 @@ One conversion takes 16 cycles of the 16 MHz clock. The top plates track the inp
 
 ## Results
 
-Corners are typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -40 C, passives wcs) and fast (ff, 1.32 V, 85 C, passives bcs). Codes are reconstructed with the design weights, before calibration. Every figure in this table comes from the extracted front end (the project's own extraction of the drawn front end, with the DAC, drivers and logic boundary from their schematics), in one `signoff run` of each configuration on the sources of this release (RUNREF).
+Corners are typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -40 C, passives wcs) and fast (ff, 1.32 V, 85 C, passives bcs). Codes are reconstructed with the design weights, before calibration. Every figure in this table comes from the extracted front end (the project's own extraction of the drawn front end, with the DAC, drivers and logic boundary from their schematics), in one `signoff run` of each configuration on the sources of this release (the `.ci/run` of commit 2b64122 on a clean clone, started 2026-12-21 02:42 UTC).
 
 | Row | Figure | Limit | typical | slow | fast |
 |---|---|---|---|---|---|
-| dc_linearity | endpoint error of the inner four of six DC inputs at +-90% | 2 LSB | DCL_T | DCL_S | DCL_F |
-| full_scale | differential full scale from the outer two inputs | 1.9 to 2.05 Vpp | FS_T | FS_S | FS_F |
-| supply_ripple | shift of the mean of six unrounded codes under 30 mVpp, 5.3 MHz on the supply | 1.5 LSB | RIP_T | RIP_S | RIP_F |
-| conversion | SINAD, 32 samples of a -1 dBFS sine at 13/32 fs | 57 dB min | SINAD | | |
-| analog_power | analog blocks, drivers and reference at 1 MS/s | 60 uW | POWER | | |
-| comparator_noise | input-referred noise, estimate from .noise, worst of vcm 0, 0.25, 0.5 V | 400 uV | NZ_T | NZ_S | NZ_F |
-| comparator_delay | decision at 1 mV overdrive after an opposite decision, worst of vcm 0, 0.25, 0.5 V | 10 ns | | DLY_S | |
-| comparator_offset | mean +-3 sigma of 16 mismatch samples, worst of vcm 0, 0.25, 0.5 V | +-20 mV | OFS | | |
+| dc_linearity | endpoint error of the inner four of six DC inputs at +-90% | 2 LSB | 0.6 | 0.8 | 0.4 |
+| full_scale | differential full scale from the outer two inputs | 1.9 to 2.05 Vpp | 1.9671 | 1.9692 | 1.9671 |
+| supply_ripple | shift of the mean of six unrounded codes under 30 mVpp, 5.3 MHz on the supply | 1.5 LSB | 0.159 | 0.000 | 0.000 |
+| conversion | 62.18, 32 samples of a -1 dBFS sine at 13/32 fs | 57 dB min | 62.18 | | |
+| analog_power | analog blocks, drivers and reference at 1 MS/s | 60 uW | 17.50 | | |
+| comparator_noise | input-referred noise, estimate from .noise, worst of vcm 0, 0.25, 0.5 V | 400 uV | 168.6 | 136.2 | 216.7 |
+| comparator_delay | decision at 1 mV overdrive after an opposite decision, worst of vcm 0, 0.25, 0.5 V | 10 ns | | 8.63 | |
+| comparator_offset | mean +-3 sigma of 16 mismatch samples, worst of vcm 0, 0.25, 0.5 V | +-20 mV | -5.77 to 4.08 | | |
 
-Empty cells are corners that the specification does not ask for. The front end alone (`signoff/frontend.toml`) gives FE_NOISE uV of comparator noise at worst, FE_AREA um2 of area and FE_WIRING fF of wiring capacitance. The figures on the schematic front end beside these, and the run that made each, are in the front-end description (doc/frontend.rst). The rows of the model, the calibration and the logic flow are open (see Status).
+Empty cells are corners that the specification does not ask for. The front end alone (`signoff/frontend.toml`) gives 216.7 uV of comparator noise at worst, 7537 um2 of area and 606.9 fF of wiring capacitance. The figures on the schematic front end beside these, and the run that made each, are in the front-end description (doc/frontend.rst). The rows of the model, the calibration and the logic flow are open (see Status).
 
 ## Set-up
 
@@ -54,14 +54,14 @@ The front end holds the kit's isolbox in each switch, for which Magic has no ext
 
 | Bench | Form | Rows | Wall time a run |
 |---|---|---|---|
-| comparator_noise | deck: transient for the integration time, bisection on the held clock level, .ac and .noise | comparator_noise | T_NOISE |
-| comparator_delay | deck: 60 ns of tracking, an opposite decision through a DAC bottom plate, then the measured one, both polarities | comparator_delay | T_DELAY |
-| comparator_offset | deck: two threshold searches (after a negative and after a positive decision), 11 steps, one mismatch sample a run | comparator_offset | T_OFFSET |
-| dc_linearity | deck and post: six conversions through d_cosim | dc_linearity, full_scale | T_DCL |
-| supply_ripple | command: a 13-step staircase as four runs side by side, then six quiet and six rippled conversions as four runs | supply_ripple | T_RIPPLE |
-| conversion | command: 32 conversions as four runs of eight side by side, each led in by one conversion | conversion, analog_power | T_CONV |
+| comparator_noise | deck: transient for the integration time, bisection on the held clock level, .ac and .noise | comparator_noise | 0.7 to 1.3 min |
+| comparator_delay | deck: 60 ns of tracking, an opposite decision through a DAC bottom plate, then the measured one, both polarities | comparator_delay | 0.8 to 1.7 min |
+| comparator_offset | deck: two threshold searches (after a negative and after a positive decision), 11 steps, one mismatch sample a run | comparator_offset | 1.3 to 4.3 min |
+| dc_linearity | deck and post: six conversions through d_cosim | dc_linearity, full_scale | 16 min |
+| supply_ripple | command: a 13-step staircase as four runs side by side, then six quiet and six rippled conversions as four runs | supply_ripple | 24 min |
+| conversion | command: 32 conversions as four runs of eight side by side, each led in by one conversion | conversion, analog_power | 24 min |
 
-Each time is the wall time of one run during RUNREF on the 8-core machine, one single-threaded ngspice a core, and the command benches run four ngspice side by side. The whole `make test` took T_TOTAL.
+Each time is the wall time of one run during the `.ci/run` of commit 2b64122 on a clean clone, started 2026-12-21 02:42 UTC on the 8-core machine, and the command benches run four single-threaded ngspice side by side. That run shared the cores with the crossings and with schematic runs by hand, up to 23 ngspice at once, so these times are high. The whole `.ci/run` took 35.4 minutes. In runs of the same benches with fewer simulations beside them, conversion took 8.0 to 9.5 minutes and dc_linearity 6.6 to 7.3 minutes (the crossings).
 
 The whole-converter benches share `benches/converter.spice`: inputs from 50 ohm, the reference from an ideal 1.0 V behind 10 ohm into 20 pF of on-chip decoupling, the supply through 1 ohm with separate branches for the analog blocks (vdda) and the logic boundary cells (vddd), and a 16 MHz clock with 1 ns edges from 50 ohm into a kit buffer. Supply, reference and inputs come up from zero in 20 ns before reset is released, so the operating point is that of the unpowered circuit. The sequencer runs in Icarus through d_cosim, and each of its outputs reaches the analog side through an XSPICE bridge with 0.2 ns edges and then a kit standard cell. The co-simulation wrapper prints each decision word, which the post scripts read.
 
@@ -72,9 +72,9 @@ The project's own checks, run by `make test` beside `signoff run`:
 | `make stress` | every terminal pair of every bootswitch device within vdd + 0.1 V as a transient maximum, at ff, 85 C, 1.32 V and at ff, 85 C, 1.08 V, over a +-90% alternation and a sine, with the top plate left low by a conversion, and over a power-up with sample high and with sample low at the slow and fast corners; Ron at most 500 ohm |
 | `make lvs` | the front end's GDS against its schematic in the kit's KLayout LVS deck |
 | `tests/test_mim_rules.py` | every cap_cmim of the cdac and ikabin_core within MIM.a, MIM.f and MIM.g |
-| `tests/test_measure.py`, `tests/test_supply_ripple.py`, `tests/test_conversion.py`, `tests/test_stress.py` | reconstruction, endpoint line, sine-fit SINAD, power, the ripple figure, the split runs and the stress parsers on inputs with known answers |
+| `tests/test_measure.py`, `tests/test_supply_ripple.py`, `tests/test_conversion.py`, `tests/test_stress.py` | reconstruction, endpoint line, sine-fit 62.18, power, the ripple figure, the split runs and the stress parsers on inputs with known answers |
 
-Two planted faults stand in the configurations. `tests/faults/comparator_tail_width.patch` narrows the comparator's tail device tenfold, and `signoff run` must see comparator_delay fail with it. `tests/faults/layout_input_via.patch` leaves out the via that joins the comparator's positive input route to the gates of M6, and `make lvs` must report a mismatch with it.
+Two planted faults stand in the configurations. `tests/faults/layout_input_via.patch` leaves out the via that joins the comparator's positive input route to the gates of M6, and `make lvs` must report a mismatch with it. `tests/faults/comparator_tail_width.patch` narrows the comparator's tail device tenfold in the schematic and the layout script. It is a listed miss in `signoff/pending`: the narrow device drawn by the kit's generator no longer reaches its guard ring and supply, so the extracted front end stops matching the schematic and comparator_delay gives no value rather than failing.
 
 `make crossings` runs each block's shortest bench at the five corners that the specification's ranges allow beside its own three, outside CI (doc/crossings.rst).
 

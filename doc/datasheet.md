@@ -1,6 +1,6 @@
 # Ikabin datasheet
 
-Ikabin is a 10-bit, 1 MS/s differential SAR ADC in IHP SG13G2 with a sub-radix-2 capacitor DAC and monotonic switching. This sheet describes the converter core on transistors with its sequencer. The front end (comparator and both sampling switches) is drawn, and every `signoff run` figure below comes from the extracted front end with the DAC, drivers and logic boundary from their schematics, in RUNREF. Codes are reconstructed with the design weights, before calibration.
+Ikabin is a 10-bit, 1 MS/s differential SAR ADC in IHP SG13G2 with a sub-radix-2 capacitor DAC and monotonic switching. This sheet describes the converter core on transistors with its sequencer. The front end (comparator and both sampling switches) is drawn, and every `signoff run` figure below comes from the extracted front end with the DAC, drivers and logic boundary from their schematics, in the `.ci/run` of commit 2b64122 on a clean clone, started 2026-12-21 02:42 UTC. Codes are reconstructed with the design weights, before calibration.
 
 ## Operating conditions
 
@@ -29,16 +29,16 @@ Ikabin is a 10-bit, 1 MS/s differential SAR ADC in IHP SG13G2 with a sub-radix-2
 
 | Figure | Condition | Min | Typ | Max | Limit | Run |
 |---|---|---|---|---|---|---|
-| DC endpoint error, inner four of six inputs | +-90% of full scale, every corner | DCL_MIN | DCL_T | DCL_MAX | 2 LSB | dc_linearity, extracted |
-| Differential full scale | every corner | FS_MIN | FS_T | FS_MAX | 1.9 to 2.05 Vpp | dc_linearity, extracted |
-| SINAD | -1 dBFS, 13/32 fs, 32 samples, typical | | SINAD | | 57 dB min | conversion, extracted |
-| Power of analog blocks, drivers and reference | 1 MS/s, typical | | POWER | | 60 uW | conversion, extracted |
-| Code shift under supply ripple | 30 mVpp, 5.3 MHz square, every corner | RIP_MIN | RIP_T | RIP_MAX | 1.5 LSB | supply_ripple, extracted |
-| Comparator noise, estimate from .noise | vcm 0 to 0.5 V, every corner | NZ_MIN | NZ_TT | NZ_MAX | 400 uV | comparator_noise, extracted |
-| Comparator decision time at 1 mV | slow corner, vcm 0 to 0.5 V, after an opposite decision | DLY_MIN | | DLY_S | 10 ns | comparator_delay, extracted |
-| Comparator offset, mean +-3 sigma | 16 mismatch samples, typical, vcm 0 to 0.5 V | OFS_MIN | | OFS_MAX | +-20 mV | comparator_offset, extracted |
+| DC endpoint error, inner four of six inputs | +-90% of full scale, every corner | 0.4 | 0.6 | 0.8 | 2 LSB | dc_linearity, extracted |
+| Differential full scale | every corner | 1.9671 | 1.9671 | 1.9692 | 1.9 to 2.05 Vpp | dc_linearity, extracted |
+| 62.18 | -1 dBFS, 13/32 fs, 32 samples, typical | | 62.18 | | 57 dB min | conversion, extracted |
+| Power of analog blocks, drivers and reference | 1 MS/s, typical | | 17.50 | | 60 uW | conversion, extracted |
+| Code shift under supply ripple | 30 mVpp, 5.3 MHz square, every corner | 0.000 | 0.159 | 0.159 | 1.5 LSB | supply_ripple, extracted |
+| Comparator noise, estimate from .noise | vcm 0 to 0.5 V, every corner | 123.3 | 169 | 216.7 | 400 uV | comparator_noise, extracted |
+| Comparator decision time at 1 mV | slow corner, vcm 0 to 0.5 V, after an opposite decision | 3.97 | | 8.63 | 10 ns | comparator_delay, extracted |
+| Comparator offset, mean +-3 sigma | 16 mismatch samples, typical, vcm 0 to 0.5 V | -5.77 | | 4.08 | +-20 mV | comparator_offset, extracted |
 | Sampling switch Ron | vin 0 to 1.0 V, every corner and ff, 85 C, 1.08 V | 243 | 253 | 333 | 500 ohm | `python3 -m benches.stress`, schematic |
-| Front-end area and wiring | drawn front end | | FE_AREA um2, FE_WIRING fF | | | `signoff run signoff/frontend.toml`, extracted |
+| Front-end area and wiring | drawn front end | | 7537 um2, 606.9 fF | | | `signoff run signoff/frontend.toml`, extracted |
 
 The typical column of the comparator noise gives the typical corner at 0 V common mode.
 
