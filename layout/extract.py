@@ -186,13 +186,8 @@ def netlist(spice, name, ports, extra):
             body.append(line)
     if not inside:
         raise ExtractError(f"no .subckt {name} in Magic's netlist")
-    # Magic lists the coupling capacitors in a different order from run to run, and ngspice's
-    # step control follows the element order, so the netlist is sorted to make every run repeat
-    devices = [line for line in body if not line.upper().startswith("C")]
-    couplings = sorted(line.split(None, 1)[1] for line in body if line.upper().startswith("C"))
-    capacitors = [f"C{number} {rest}" for number, rest in enumerate(couplings)]
     return "\n".join([f"* {name}, Magic's capacitance extraction with the drawn isolboxes added by layout/extract.py",
-                      f".subckt {name} {' '.join(ports)}", *devices, *capacitors, *extra, f".ends {name}", ""])
+                      f".subckt {name} {' '.join(ports)}", *body, *extra, f".ends {name}", ""])
 
 
 def extract(gds, name, schematic, output):
