@@ -65,12 +65,19 @@ stress: netlists corners
 pytest: netlists
 	$(PYTHON) -m pytest -q tests
 
-signoff: all
-	@for config in signoff/*.toml; do \
-	  case $$config in *.limits.toml) continue;; esac; \
-	  $(SIGNOFF) run $$config -j $(JOBS) || exit 1; done
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-test: all pytest stress lvs signoff
+# one target a configuration, so that make -j runs them side by side
+SIGNOFF_RUNS := $(CONFIGS:signoff/%.toml=signoff-%)
+.PHONY: $(SIGNOFF_RUNS)
+signoff: $(SIGNOFF_RUNS)
+
+$(SIGNOFF_RUNS): signoff-%: all
+	$(SIGNOFF) run signoff/$*.toml -j $(JOBS)
+
+# everything is built first; the checks then run side by side, each one's output kept whole
+test: all
+	$(MAKE) --no-print-directory -O -j 6 pytest stress lvs signoff
 
 clean:
 	rm -rf build spec
@@ -101,10 +108,10 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 schematic_frontend := spice/frontend.spice
 schematic_bootswitch := build/netlist/bootswitch.spice
 
-build/layout/%_extracted.spice: build/layout/%.gds layout/extract.py netlists
+build/layout/%_extracted.spice: build/layout/%.gds layout/extract.py spice/frontend.spice $(NETLISTS)
 	$(KLAYOUT_PYTHON) layout/extract.py $< $* $(schematic_$*) $@
 
 # the kit's KLayout LVS of the front end, in place of the sign-off LVS, whose reader has no isolbox
 .PHONY: lvs
-lvs: build/layout/frontend.gds netlists
+lvs: build/layout/frontend.gds spice/frontend.spice $(NETLISTS)
 	$(KLAYOUT_PYTHON) layout/lvs.py --kit $(KIT) build/layout/frontend.gds frontend $(schematic_frontend) build/lvs/frontend

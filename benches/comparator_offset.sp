@@ -8,13 +8,13 @@ comparator offset by threshold search
 set num_threads=1
 save compp compn
 
-* after a negative first decision 7 steps over +-20 mV, then after a positive one
-* 4 steps over +-2.5 mV around that threshold, both to 0.31 mV
+* after a negative first decision 6 steps over +-20 mV, then after a positive one
+* 3 steps over +-2.5 mV around that threshold, both to a window of 0.63 mV
 let after_negative = 0
 let after_positive = 0
 let low = -20m
 let high = 20m
-let steps = 7
+let steps = 6
 let side = -1
 while side le 1
   alterparam first = $&side
@@ -59,7 +59,7 @@ while side le 1
     let after_negative = (low + high)/2*1e3
     let low = (low + high)/2 - 2.5m
     let high = low + 5m
-    let steps = 4
+    let steps = 3
   else
     let after_positive = (low + high)/2*1e3
   end

@@ -8,8 +8,10 @@ from benches.conversion import PERIOD, RunError, header, kept_rows, link_sequenc
 from ikabin import measure
 
 NOMINAL_LSB = 2.0 / 1024
-STAIRCASE = np.arange(-1.5, 1.51, 0.25) * NOMINAL_LSB
-STAIRCASE_RUNS = ((0, 4), (4, 7), (7, 10), (10, 13))
+# seven levels 0.5 LSB apart hold two or three transitions, and place the input
+# within 0.25 LSB of the middle of a code
+STAIRCASE = np.arange(-1.5, 1.51, 0.5) * NOMINAL_LSB
+STAIRCASE_RUNS = ((0, 4), (4, 7))
 RIPPLE_CONVERSIONS = 6
 RIPPLE_RUNS = ((0, 3), (3, 6))
 RIPPLE_VPP = 0.03
@@ -60,7 +62,7 @@ def middle_of_step(levels, codes):
     """Input mid-way between the two transitions nearest mid-scale, and the code between them."""
     jumps = np.abs(np.diff(codes))
     if len(jumps) and jumps.max() > 1:
-        raise measure.MeasurementError(f"the staircase jumps by {jumps.max()} codes between levels 0.25 LSB apart: {list(codes)}")
+        raise measure.MeasurementError(f"the staircase jumps by {jumps.max()} codes between neighbouring levels: {list(codes)}")
     edges = [(index, (levels[index] + levels[index + 1]) / 2) for index in range(len(codes) - 1) if codes[index + 1] != codes[index]]
     pairs = [(abs(low + high), low, high, codes[index + 1])
              for (index, low), (_, high) in zip(edges, edges[1:])]

@@ -43,13 +43,18 @@ proc comparator_mos {name type x y w l nf {flip 0}} {
         [expr {$y - ([lindex $bounds 3] - [lindex $bounds 1]) / 2.0}]um
     select clear
 
-    # offsets as the generator draws with botc 0 and set_y_to_guard 0.9
+    # offsets as the generator draws with botc 0 and set_y_to_guard 0.9; under
+    # 0.3 um it widens the active to 0.3 um at the contacts and moves them 0.03 um
+    # further from the gate, so every route laps 0.05 um onto what it joins
     set sign [expr {$flip ? -1 : 1}]
-    set pitch [expr {$l + 0.38}]
-    set centre [expr {$y - 0.095}]
+    set narrow [expr {$w < 0.3}]
+    set pitch [expr {$l + ($narrow ? 0.44 : 0.38)}]
+    set centre [expr {$y - ($narrow ? 0.09 : 0.095)}]
     set device($name,x) $x
-    set device($name,gate) [expr {$centre + $w / 2.0 + 0.30}]
+    set device($name,gate) [expr {$centre + max($w, 0.3) / 2.0 + ($narrow ? 0.25 : 0.30)}]
     set device($name,strip) [expr {$centre - max($w / 2.0 - 0.07, 0.08)}]
+    # centre line of the guard ring's lower side
+    set device($name,ring_low) [expr {$y - ([lindex $bounds 3] - [lindex $bounds 1]) / 2.0 + 0.46}]
     switch $nf {
         1 {
             set device($name,D) [expr {$x - $sign * $pitch / 2.0}]
@@ -79,7 +84,7 @@ proc comparator_gate {name y {half 0.16}} {
     global device
     set x $device($name,x)
     set top $device($name,gate)
-    comparator_rect metal1 [expr {$x - $half}] $top [expr {$x + $half}] [expr {$top + 0.42}]
+    comparator_rect metal1 [expr {$x - $half}] [expr {$top - 0.05}] [expr {$x + $half}] [expr {$top + 0.42}]
     comparator_via via1 $x [expr {$top + 0.22}]
     comparator_rect metal2 [expr {$x - 0.16}] [expr {$top + 0.06}] [expr {$x + 0.16}] [expr {$y + 0.16}]
 }
@@ -89,7 +94,7 @@ proc comparator_drain {name terminal y} {
     global device
     set x $device($name,$terminal)
     set bottom $device($name,strip)
-    comparator_rect metal1 [expr {$x - 0.13}] [expr {$bottom - 0.5}] [expr {$x + 0.13}] $bottom
+    comparator_rect metal1 [expr {$x - 0.13}] [expr {$bottom - 0.5}] [expr {$x + 0.13}] [expr {$bottom + 0.05}]
     comparator_via via1 $x [expr {$bottom - 0.3}] 0.13
     comparator_rect metal2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$bottom - 0.15}]
 }
@@ -99,7 +104,7 @@ proc comparator_tie {name} {
     global device
     set bottom $device($name,strip)
     foreach x $device($name,S) {
-        comparator_rect metal1 [expr {$x - 0.13}] [expr {$bottom - 1.15}] [expr {$x + 0.13}] $bottom
+        comparator_rect metal1 [expr {$x - 0.13}] [expr {$bottom - 1.15}] [expr {$x + 0.13}] [expr {$bottom + 0.05}]
     }
 }
 
@@ -236,7 +241,7 @@ proc draw_comparator {} {
     comparator_track $yb -4.5 2.90
 
     # pair well to the M5 guard ring
-    comparator_rect metal1 0.8 [expr {$yb + 3.19}] 1.2 [expr {$yp - 2.10}]
+    comparator_rect metal1 0.8 [expr {$yb + 3.19}] 1.2 [expr {$device(M5,ring_low) + 0.03}]
 
     # first stage outputs
     comparator_track $yfirst_p -6.6 1.74

@@ -37,7 +37,7 @@ Two commands do all the set-up on a fresh machine of the project's kind:
 
 ```
 make sim     # converts six DC inputs at the typical corner on the extracted front end and prints their codes
-make test    # what CI runs: pytest, the switch stress bench, the front-end LVS and signoff run on every configuration
+make test    # what CI runs: the build, then pytest, the switch stress bench, the front-end LVS and signoff run on every configuration, side by side
 ```
 
 The project needs the tools of the chip image: ngspice 45 with XSPICE and the ivlng co-simulation library, Icarus Verilog built with libvvp, xschem, Magic, Netgen, KLayout with its Python module, GNU make, Python 3 with numpy and pytest, the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), and `signoff`, the project's sign-off command. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`. `.ci/run` installs the Debian and Python packages that are missing and then runs `make test`.
@@ -74,7 +74,7 @@ The project's own checks, run by `make test` beside `signoff run`:
 | `tests/test_mim_rules.py` | every cap_cmim of the cdac and ikabin_core within MIM.a, MIM.f and MIM.g |
 | `tests/test_measure.py`, `tests/test_supply_ripple.py`, `tests/test_conversion.py`, `tests/test_stress.py` | reconstruction, endpoint line, sine-fit 62.18, power, the ripple figure, the split runs and the stress parsers on inputs with known answers |
 
-Two planted faults stand in the configurations. `tests/faults/layout_input_via.patch` leaves out the via that joins the comparator's positive input route to the gates of M6, and `make lvs` must report a mismatch with it. `tests/faults/comparator_tail_width.patch` narrows the comparator's tail device tenfold in the schematic and the layout script. It is a listed miss in `signoff/pending`: the narrow device drawn by the kit's generator no longer reaches its guard ring and supply, so the extracted front end stops matching the schematic and comparator_delay gives no value rather than failing.
+Two planted faults stand in the configurations. `tests/faults/layout_input_via.patch` leaves out the via that joins the comparator's positive input route to the gates of M6, and `make lvs` must report a mismatch with it. `tests/faults/comparator_tail_width.patch` narrows the comparator's tail device tenfold in the schematic and the layout script, and comparator_delay at the slow corner must miss its limit on the extracted front end: the layout script draws the narrow device with every route still joined, as the note "Planted comparator fault and the narrow tail device" in doc/notes describes.
 
 `make crossings` runs each block's shortest bench at the five corners that the specification's ranges allow beside its own three, outside CI (doc/crossings.rst).
 
