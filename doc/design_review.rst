@@ -105,7 +105,7 @@ The first cut on the schematic was read as a design review (the netlists, the SP
    * - F1
      - serious
      - The conversion bench took 14.5 to 27 minutes and set the length of the whole run, before the extracted front end made every converter run slower.
-     - The 32 conversions run as four simulations side by side, each starting one conversion early on the same sine, and the ripple bench runs its simulations side by side too.
+     - The 32 conversions run as four simulations side by side, each starting one conversion early on the same sine, and the ripple bench runs its simulations side by side too. To fit the whole run on eight cores, the ripple staircase takes seven levels 0.5 LSB apart in two runs, the offset search takes nine steps instead of eleven, and ``make test`` runs pytest, the stress bench, the LVS stand-in and both configurations side by side once everything is built.
      - The bench table of the README and the time of the CI run.
    * - F2
      - minor
@@ -120,8 +120,8 @@ The first cut on the schematic was read as a design review (the netlists, the SP
    * - F4
      - serious
      - The ripple staircase stopped at the slow corner with "timestep too small" at the isolbox junction, and Magic has no extraction rule for the isolbox.
-     - The project's own extracted netlist (layout/extract.py, Magic's capacitance extraction with each drawn isolbox added), matched to the schematic by the extraction check. No device gives the well the defined conductance of 1 GOhm that helped in runs by hand, so the operating point is reached from an unpowered circuit instead (the converter benches power up from zero). The sign-off LVS cannot read an isolbox, and the kit's KLayout deck (``make lvs``) stands in.
-     - ``supply_ripple`` at the slow corner, ``signoff/frontend.toml``, ``make lvs``.
+     - The project's own extracted netlist (layout/extract.py, Magic's capacitance extraction with each drawn isolbox added), matched to the schematic by the extraction check. No device gives the well the defined conductance of 1 GOhm that helped in runs by hand, so the operating point is reached from an unpowered circuit instead (the converter benches power up from zero). Later trials on decks that stop every time put the stop at the onset of the comparator's regeneration, with the well held by m31, and found no circuit change that cures it (note on the isolated-well timestep stop). The sign-off LVS cannot read an isolbox, and the kit's KLayout deck (``make lvs``) stands in.
+     - ``supply_ripple`` at the slow corner, ``signoff/frontend.toml``, ``make lvs``. Not closed: any whole-converter bench can still stop at the isolbox in some runs (note on the trials on one failing deck).
    * - F5
      - serious
      - The held step grows with the input and hold leakage at 85 C moves the outer codes, and a model built from DAC steps carries neither.
