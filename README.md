@@ -16,18 +16,18 @@ One conversion takes 16 cycles of the 16 MHz clock. The top plates track the inp
 
 ## Results
 
-Corners are typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -40 C, passives wcs) and fast (ff, 1.32 V, 85 C, passives bcs). Codes are reconstructed with the design weights, before calibration. Every figure in this table comes from the extracted front end (the project's own extraction of the drawn front end, with the DAC, drivers and logic boundary from their schematics), in one `signoff run` of each configuration: the `.ci/run` of commit b5e2850 on a clean clone, started 2026-12-21 05:24 UTC, except the two figures marked (a). In that run dc_linearity at the fast corner stopped at 1.57 us with "Timestep too small" at the isolbox of the positive switch (see Status), so its figures are those of the `.ci/run` of commit 2b64122 (started 2026-12-21 02:42 UTC), whose front end differs from this one only by the 0.05 um laps of the comparator's routes.
+Corners are typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -40 C, passives wcs) and fast (ff, 1.32 V, 85 C, passives bcs). Codes are reconstructed with the design weights, before calibration. Every figure in this table comes from the extracted front end (the project's own extraction of the drawn front end, with the DAC, drivers and logic boundary from their schematics), in one `signoff run` of each configuration: the `.ci/run` of commit c88aa57 on a clean clone, started 2026-12-21 06:02 UTC, which passed. The run before it, of commit b5e2850 with the same circuit and benches, gave the same figures but for the offset (-5.99 to 4.20 mV), except that dc_linearity at the fast corner stopped at the isolbox (see Status).
 
 | Row | Figure | Limit | typical | slow | fast |
 |---|---|---|---|---|---|
-| dc_linearity | endpoint error of the inner four of six DC inputs at +-90% | 2 LSB | 0.6 | 0.8 | 0.4 (a) |
-| full_scale | differential full scale from the outer two inputs | 1.9 to 2.05 Vpp | 1.9671 | 1.9692 | 1.9671 (a) |
+| dc_linearity | endpoint error of the inner four of six DC inputs at +-90% | 2 LSB | 0.6 | 0.8 | 0.4 |
+| full_scale | differential full scale from the outer two inputs | 1.9 to 2.05 Vpp | 1.9671 | 1.9692 | 1.9671 |
 | supply_ripple | shift of the mean of six unrounded codes under 30 mVpp, 5.3 MHz on the supply | 1.5 LSB | 0.000 | 0.000 | 0.000 |
 | conversion | 62.18, 32 samples of a -1 dBFS sine at 13/32 fs | 57 dB min | 62.18 | | |
 | analog_power | analog blocks, drivers and reference at 1 MS/s | 60 uW | 17.50 | | |
 | comparator_noise | input-referred noise, estimate from .noise, worst of vcm 0, 0.25, 0.5 V | 400 uV | 168.6 | 136.2 | 216.7 |
 | comparator_delay | decision at 1 mV overdrive after an opposite decision, worst of vcm 0, 0.25, 0.5 V | 10 ns | | 8.63 | |
-| comparator_offset | mean +-3 sigma of 16 mismatch samples, worst of vcm 0, 0.25, 0.5 V | +-20 mV | -5.99 to 4.20 | | |
+| comparator_offset | mean +-3 sigma of 16 mismatch samples, worst of vcm 0, 0.25, 0.5 V | +-20 mV | -6.01 to 4.20 | | |
 
 Empty cells are corners that the specification does not ask for. The front end alone (`signoff/frontend.toml`) gives 216.7 uV of comparator noise at worst, 7537 um2 of area and 606.9 fF of wiring capacitance. The figures on the schematic front end beside these, and the run that made each, are in the front-end description (doc/frontend.rst). The rows of the model, the calibration and the logic flow are open (see Status).
 
@@ -55,13 +55,13 @@ The front end holds the kit's isolbox in each switch, for which Magic has no ext
 | Bench | Form | Rows | Wall time a run |
 |---|---|---|---|
 | comparator_noise | deck: transient for the integration time, bisection on the held clock level, .ac and .noise | comparator_noise | 0.4 to 1.1 min |
-| comparator_delay | deck: 60 ns of tracking, an opposite decision through a DAC bottom plate, then the measured one, both polarities | comparator_delay | 1.0 min |
-| comparator_offset | deck: two threshold searches (6 steps after a negative and 3 after a positive decision, to 0.63 mV), one mismatch sample a run | comparator_offset | 1.6 to 3.6 min |
-| dc_linearity | deck and post: six conversions through d_cosim | dc_linearity, full_scale | 12 min |
-| supply_ripple | command: a staircase of seven levels 0.5 LSB apart as two runs side by side, then six quiet and six rippled conversions as four runs | supply_ripple | 20 min |
-| conversion | command: 32 conversions as four runs of eight side by side, each led in by one conversion | conversion, analog_power | 20 min |
+| comparator_delay | deck: 60 ns of tracking, an opposite decision through a DAC bottom plate, then the measured one, both polarities | comparator_delay | 0.9 min |
+| comparator_offset | deck: two threshold searches (6 steps after a negative and 3 after a positive decision, to 0.63 mV), one mismatch sample a run | comparator_offset | 1.2 to 3.7 min |
+| dc_linearity | deck and post: six conversions through d_cosim | dc_linearity, full_scale | 12.5 min |
+| supply_ripple | command: a staircase of seven levels 0.5 LSB apart as two runs side by side, then six quiet and six rippled conversions as four runs | supply_ripple | 20.5 to 20.8 min |
+| conversion | command: 32 conversions as four runs of eight side by side, each led in by one conversion | conversion, analog_power | 20.6 min |
 
-Each time is the wall time of one run during the `.ci/run` of commit b5e2850 on a clean clone, started 2026-12-21 05:24 UTC on the 8-core machine. The command benches run four single-threaded ngspice side by side (the staircase two), and `make test` runs pytest, the stress bench, the LVS stand-in and both configurations side by side, so up to about twenty ngspice shared the eight cores, and for about 15 minutes eight more runs by hand shared them too. The whole `.ci/run` took 32.5 minutes, over the aim of 25 minutes. In runs with fewer simulations beside them a conversion takes about one minute.
+Each time is the wall time of one run during the `.ci/run` of commit c88aa57 on a clean clone, started 2026-12-21 06:02 UTC on the 8-core machine with nothing else running. The command benches run four single-threaded ngspice side by side (the staircase two), and `make test` runs pytest, the stress bench, the LVS stand-in and both configurations side by side, so up to about twenty ngspice share the eight cores and each runs at about half the speed it has alone (a conversion takes about one minute alone). The whole `.ci/run` took 27.7 minutes, over the aim of 25 minutes.
 
 The whole-converter benches share `benches/converter.spice`: inputs from 50 ohm, the reference from an ideal 1.0 V behind 10 ohm into 20 pF of on-chip decoupling, the supply through 1 ohm with separate branches for the analog blocks (vdda) and the logic boundary cells (vddd), and a 16 MHz clock with 1 ns edges from 50 ohm into a kit buffer. Supply, reference and inputs come up from zero in 20 ns before reset is released, so the operating point is that of the unpowered circuit. The sequencer runs in Icarus through d_cosim, and each of its outputs reaches the analog side through an XSPICE bridge with 0.2 ns edges and then a kit standard cell. The co-simulation wrapper prints each decision word, which the post scripts read.
 
@@ -97,5 +97,5 @@ Built: the four analog leaves, the front end drawn and extracted, the converter 
 
 Open problems that no row of `signoff/pending` can hold, because the rows they touch pass in some runs and not in others:
 
-- Any whole-converter bench can stop with "Timestep too small" at the isolbox of a sampling switch. The stop falls at the onset of the comparator's regeneration, where ngspice's Newton iterates run away and reach the isolbox's p-well diode, whose kit model has a 3 mV breakdown slope. It changes from run to run with the order of the extracted capacitors, which Magic writes differently each time. The `.ci/run` of b5e2850 lost dc_linearity at the fast corner to it, and the `.ci/run` of 24abea3 lost supply_ripple at the fast corner; the `.ci/run` of 2b64122 and the landing run of f54d986 passed. The trials and what they show are in the note on the isolated-well timestep stop in doc/notes.
-- `.ci/run` took 29 to 35 minutes on eight cores in the four runs on record, over the aim of 25 minutes.
+- Any whole-converter bench can stop with "Timestep too small" at the isolbox of a sampling switch. The stop falls at the onset of the comparator's regeneration, where ngspice's Newton iterates run away and reach the isolbox's p-well diode, whose kit model has a 3 mV breakdown slope. It changes from run to run with the order of the extracted capacitors, which Magic writes differently each time. The `.ci/run` of b5e2850 lost dc_linearity at the fast corner to it, and the `.ci/run` of 24abea3 lost supply_ripple at the fast corner; the `.ci/run` of 2b64122, the landing run of f54d986 and the `.ci/run` of c88aa57 passed. The trials and what they show are in the note on the isolated-well timestep stop in doc/notes.
+- `.ci/run` took 27.7 to 35.4 minutes on eight cores in the five runs on record, over the aim of 25 minutes.

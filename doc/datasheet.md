@@ -36,11 +36,11 @@ Ikabin is a 10-bit, 1 MS/s differential SAR ADC in IHP SG13G2 with a sub-radix-2
 | Code shift under supply ripple | 30 mVpp, 5.3 MHz square, every corner | 0.000 | 0.000 | 0.000 | 1.5 LSB | supply_ripple, extracted (b) |
 | Comparator noise, estimate from .noise | vcm 0 to 0.5 V, every corner | 123.3 | 169 | 216.7 | 400 uV | comparator_noise, extracted |
 | Comparator decision time at 1 mV | slow corner, vcm 0 to 0.5 V, after an opposite decision | 3.97 | | 8.63 | 10 ns | comparator_delay, extracted |
-| Comparator offset, mean +-3 sigma | 16 mismatch samples, typical, vcm 0 to 0.5 V | -5.99 | | 4.20 | +-20 mV | comparator_offset, extracted (b) |
-| Sampling switch Ron | vin 0 to 1.0 V, every corner and ff, 85 C, 1.08 V | 243 | 253 | 333 | 500 ohm | `python3 -m benches.stress`, schematic |
+| Comparator offset, mean +-3 sigma | 16 mismatch samples, typical, vcm 0 to 0.5 V | -6.01 | | 4.20 | +-20 mV | comparator_offset, extracted (b) |
+| Sampling switch Ron | vin 0 to 1.0 V, ff, 85 C at 1.32 V and at 1.08 V | 248 | | 343 | 500 ohm | `make stress`, schematic (b) |
 | Front-end area and wiring | drawn front end | | 7537 um2, 606.9 fF | | | `signoff run signoff/frontend.toml`, extracted |
 
-The typical column of the comparator noise gives the typical corner at 0 V common mode. Rows marked (b) come from the `.ci/run` of commit b5e2850 (started 2026-12-21 05:24 UTC), whose ripple staircase takes seven levels 0.5 LSB apart and whose offset search takes nine steps; in the run of 2b64122 the ripple shift was 0.000 to 0.159 LSB and the offset -5.77 to 4.08 mV. In the run of b5e2850 the other rows repeated, except dc_linearity at the fast corner, which stopped at the isolbox (see the README's Status).
+The typical column of the comparator noise gives the typical corner at 0 V common mode. Rows marked (b) come from the `.ci/run` of commit c88aa57 (started 2026-12-21 06:02 UTC), whose ripple staircase takes seven levels 0.5 LSB apart and whose offset search takes nine steps; in the run of 2b64122 the ripple shift was 0.000 to 0.159 LSB and the offset -5.77 to 4.08 mV. In the run of c88aa57 every other row repeated the figure above; the switch's Ron comes from its `make stress`, which holds only the two fast corners.
 
 ## Curves
 
