@@ -39,8 +39,9 @@ proc comparator_mos {name type x y w l nf {flip 0}} {
     select cell $name
     if {$flip} {sideways}
     set bounds [box values]
+    set half_height [expr {([lindex $bounds 3] - [lindex $bounds 1]) / 2.0}]
     move to [expr {$x - ([lindex $bounds 2] - [lindex $bounds 0]) / 2.0}]um \
-        [expr {$y - ([lindex $bounds 3] - [lindex $bounds 1]) / 2.0}]um
+        [expr {$y - $half_height}]um
     select clear
 
     # offsets as the generator draws with botc 0 and set_y_to_guard 0.9; under
@@ -54,7 +55,7 @@ proc comparator_mos {name type x y w l nf {flip 0}} {
     set device($name,gate) [expr {$centre + max($w, 0.3) / 2.0 + ($narrow ? 0.25 : 0.30)}]
     set device($name,strip) [expr {$centre - max($w / 2.0 - 0.07, 0.08)}]
     # centre line of the guard ring's lower side
-    set device($name,ring_low) [expr {$y - ([lindex $bounds 3] - [lindex $bounds 1]) / 2.0 + 0.46}]
+    set device($name,ring_low) [expr {$y - $half_height + 0.46}]
     switch $nf {
         1 {
             set device($name,D) [expr {$x - $sign * $pitch / 2.0}]
