@@ -115,3 +115,41 @@ build/layout/%_extracted.spice: build/layout/%.gds layout/extract.py spice/front
 .PHONY: lvs
 lvs: build/layout/frontend.gds spice/frontend.spice $(NETLISTS)
 	$(KLAYOUT_PYTHON) layout/lvs.py --kit $(KIT) build/layout/frontend.gds frontend $(schematic_frontend) build/lvs/frontend
+
+# real-number model, built by Verilator into one binary that ikabin/model.py runs
+.PHONY: model
+all: model
+model: build/rtl/ikabin_model
+
+build/rtl/ikabin_model: rtl/ikabin_model.sv
+	@mkdir -p $(@D)
+	verilator --binary -j 2 --Mdir build/rtl/ikabin_model.obj -o ikabin_model --top-module ikabin_model $< >build/rtl/ikabin_model.log 2>&1 \
+	  || { tail -20 build/rtl/ikabin_model.log; exit 1; }
+	cp build/rtl/ikabin_model.obj/ikabin_model $@
+
+# ikabin_logic: the reset test in Icarus, and the OpenROAD flow by hand
+LOGIC_RTL := rtl/sar_sequencer.sv rtl/cal_engine.sv rtl/ikabin_logic.sv
+
+.PHONY: logic logic-flow
+all: logic
+logic: build/rtl/logic_reset_tb.vvp
+
+build/rtl/logic_reset_tb.vvp: $(LOGIC_RTL) rtl/tb/logic_reset_tb.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ -s logic_reset_tb $^
+
+logic-flow:
+	flow/run.sh build/flow
+
+# calibration engine: lint, then the Verilator harness that benches/engine_bench.py runs
+.PHONY: engine
+all: engine
+engine: build/rtl/engine_harness
+
+build/rtl/engine_harness: rtl/cal_engine.sv rtl/tb/engine_harness.sv
+	@mkdir -p $(@D)
+	verilator --lint-only -Wall rtl/cal_engine.sv
+	verilator --binary -j 2 -O3 -Wno-fatal --Mdir build/rtl/engine_harness.obj -o engine_harness \
+	  --top-module engine_harness $^ >build/rtl/engine_harness.log 2>&1 \
+	  || { tail -20 build/rtl/engine_harness.log; exit 1; }
+	cp build/rtl/engine_harness.obj/engine_harness $@

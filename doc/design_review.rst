@@ -26,27 +26,27 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - fatal
      - At +-90% one LSB of model agreement is 0.21% of gain, about 5 fF of top plate, and the PSP junctions move with common mode.
      - The model takes each capacitor's step and time constant from a DAC deck at each corner and at the six input levels.
-     - Not yet covered (model).
+     - ``model.agreement_lsb`` at every corner, from the DAC deck of ``benches/model.py``.
    * - R4
      - fatal
      - Phase-one ties on a 70% sine leave an outer window empty, so p4 comes out near 4.1 and SNDR near 51.7 dB.
      - Keep the vector nearest mid-scale among equal low bits, and calibrate on band-limited Gaussian noise.
-     - Not yet covered (engine).
+     - ``engine_bench`` (the sine streams, one starting on a turning point, and every Gaussian stream) and ``calibration_sets``.
    * - R5
      - serious
      - Gap vectors of different k share codes, and one read-modify-write a conversion loses a count.
      - Every window counts every code in its span with its own counters, and the peak level is the median over both windows.
-     - Not yet covered (engine).
+     - ``engine_bench`` stream gauss_overlap, bit for bit against ``ikabin/calibration.py``.
    * - R6
      - serious
      - The kit SRAM flattens to 57,586 transistors, about 45 CPU minutes a corner.
      - No memory macro: counters in flip-flops.
-     - Not yet covered (engine, flow).
+     - ``logic_flow`` (no macro in the routed logic) and ``engine_reset``.
    * - R7
      - serious
      - Noise puts conversions inside the d11 gap, and the running maximum takes one.
      - Pick the gap ends again in phase three as the outermost bins above half the peak level.
-     - Not yet covered (engine).
+     - ``engine_bench`` streams at 0 and 400 uV of decision noise, ``tests/test_calibration.py`` (a stray code inside a gap) and ``calibration_sets``.
    * - R8
      - serious
      - ``.noise`` on a clocked comparator has zero gain with the clock held high or low.
@@ -61,7 +61,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - serious
      - The noise budget left out the DAC's own 0.48 LSB level and used a 1.95 mV LSB, so the stretch row was lost.
      - Restated budget, comparator aimed at 250 uV.
-     - ``comparator_noise``; the model rows are not yet covered.
+     - ``comparator_noise``, ``model.sndr_db`` with its stretch row, and ``calibration_sets``, which misses its limit at the fast corner (``signoff/pending``).
    * - R11
      - minor
      - Switching after d10 to d0 would leave c11 still and saturate the +-90% inputs.
@@ -71,7 +71,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - serious
      - A mismatch-run offset used as the model's offset shifts every model code by about 8 LSB.
      - Threshold search on the front end without mismatch, at the common modes of the conversion.
-     - Not yet covered (model).
+     - ``model.agreement_lsb`` at every corner, from the threshold search without mismatch at 0.03 and 0.5 V in ``benches/model.py``.
    * - C1
      - serious
      - The comparator resets on the falling edge that registers its decision. Behind a clock tree of about 0.8 ns and a 0.5 ns reset at the fast corner, every 1 is read as 0, and RTL co-simulation has no tree to show it.
@@ -81,12 +81,12 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - serious
      - For k = 7 the nearest left and right gap vectors come from different upper bits (at -9 and +9 units), so the counts between them hold 18 extra units and w7 is off by about 8.6 LSB.
      - Both vectors of a gap must share the bits above k: choose one set of upper bits for which neither side is skipped, and search only those in phase two.
-     - Not yet covered (engine).
+     - ``engine_bench`` (every stream) and ``tests/test_calibration.py`` (the right vector keeps the upper bits of the left one).
    * - C3
      - serious
      - A rest level near mid-scale puts some 1300 conversions in one or two codes, an 8-bit counter saturates, and the engine raises cal_error on an allowed input.
      - Raise cal_error for a saturated counter only where its count enters pk, and let other counters clip for the median. The engine bench gets an input with a rest level.
-     - Not yet covered (engine).
+     - ``engine_bench`` stream rest_level and ``tests/test_calibration.py`` (a saturated count inside and outside a sum).
 
 Review of the first cut
 -----------------------
@@ -126,7 +126,7 @@ The first cut on the schematic was read as a design review (the netlists, the SP
      - serious
      - The held step grows with the input and hold leakage at 85 C moves the outer codes, and a model built from DAC steps carries neither.
      - A sampling deck at each corner for the held value against the input.
-     - Not yet covered (model).
+     - ``model.agreement_lsb`` at every corner: the DAC deck of ``benches/model.py`` reads the held value at the six levels.
    * - F6
      - minor
      - sample fell on the edge that raised the first compclk, so the first evaluation kicked the top plates while the switch still conducted, and d11 was taken while the held step settled.
@@ -136,7 +136,7 @@ The first cut on the schematic was read as a design review (the netlists, the SP
      - minor
      - The NOR latch keeps its state when the comparator does not resolve, while the sequencer's comment said such a decision reads as 0.
      - The comment, the README and the sequencer description state the hold rule.
-     - Not yet covered by a run (the model's agreement runs will copy the rule).
+     - ``rtl/ikabin_model.sv`` repeats the previous decision below 1 uV, and ``model.agreement_lsb`` compares it with the transistors at every corner.
    * - F8
      - minor
      - The ripple figure compared rounded codes, so shifts under 0.5 LSB printed 0 and shifts between 1 and 1.5 LSB were misjudged.

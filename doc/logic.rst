@@ -1,0 +1,186 @@
+Logic
+=====
+
+ikabin_logic is the digital part of the converter. It holds the sequencer, the start-up calibration engine and the reconstruction of the 10-bit output code, and it is the unit that the kit's stock OpenROAD flow places and routes. The sequencer description and the engine description cover the two blocks inside.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - clk
+     - input
+     - 16 MHz clock
+   * - rst_n
+     - input
+     - reset, active low, asynchronous in both directions
+   * - compp, compn
+     - input
+     - decision from the NOR latch of ikabin_core
+   * - sample, compclk, swp[10:0], swn[10:0]
+     - output
+     - to the front end and the DAC drivers, as in the sequencer description
+   * - code[9:0]
+     - output
+     - output code of the last conversion
+   * - code_valid
+     - output
+     - high for the one cycle in which a new code is first presented
+   * - cal_done
+     - output
+     - the engine has finished, with weights or with cal_error
+   * - cal_error
+     - output
+     - the engine found no weights and keeps the design weights
+
+Reset
+-----
+
+rst_n clears every register at once. Its release is retimed by two registers (reset_sync), and the sequencer and the engine leave reset together on the second rising edge after rst_n rises. rst_n therefore needs no timing relation to clk. The two registers are clocked by the engine's clock, whose tree is the later one (see Engine clock), so the release reaches every register after that register's own clock edge and no removal check is close. rst_n also clears cal_done through the engine's reset, which opens the engine's clock gate again.
+
+Reconstruction
+--------------
+
+Each decision word is weighted with the engine's twelve weights, which are unsigned 16-bit words with 6 fractional bits:
+
+.. math::
+
+   \mathrm{code} = \min\left(1023,\ \left(\sum_{k=0}^{11} d_k w_k + 32\right) \gg 6\right)
+
+This is the rounding of the numpy reference. The sum is formed from the sequencer's decision register, which is loaded on the falling edge of cycle 15, so the adder has half a cycle. The code register takes the sum on the next rising edge and raises code_valid for that one cycle. A code therefore appears half a cycle after d0 is registered and stays until the next conversion's code.
+
+Until cal_done the engine presents the design weights, so the codes from the first conversion on are those of the uncalibrated converter. After cal_error the design weights stay.
+
+Engine clock
+------------
+
+The engine is clocked by clk through an AND gate whose enable is held by a latch that is open while clk is low. The enable falls when cal_done rises, so the engine's registers stop once calibration has ended and keep the weights. The engine ignores conversions after cal_done in any case.
+
+The gate also gives the engine a clock tree of its own. The DAC switch outputs leave the sequencer's registers on the falling edge, and the clock latency of those registers is part of the 2 ns that the architecture allows from the falling edge to the driver output, so the sequencer must not wait for the engine's tree of about 2800 registers. The flow builds the two trees without balancing them against each other. In a trial of the flow by hand in which the tree builder balanced them with delay buffers, the sequencer's registers saw 2.05 ns of clock latency at the slow corner and the switch outputs missed their constraint by 0.95 ns after the repair that follows the tree.
+
+Timing constraints
+------------------
+
+The SDC (``flow/ikabin_logic.sdc``) is read by the flow and, with the clock tree built, by the flow's last timing report. Its clocks are propagated. Every cell and net has a derate of 5% early and late, and the clock has an uncertainty of 0.2 ns for setup and 0.05 ns for hold. The inputs are driven by the boundary cells of ikabin_core (sg13g2_buf_2 on clk, sg13g2_buf_1 on rst_n and the latch's sg13g2_nor2_1 on compp and compn), and every output is loaded with 10 fF.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Path
+     - Constraint
+     - Origin
+   * - clk
+     - period 62.5 ns
+     - 16 MHz clock
+   * - compp, compn, from compclk
+     - input delay of 0 to 12 ns from the rising edge of clk at the compclk port
+     - 10 ns decision of the comparator (specification) and 2 ns for the clock edge to the comparator clock (architecture, Budgets)
+   * - sample, swp, swn
+     - output delay of 29 ns before the next rising edge
+     - DAC settling (architecture, Budgets)
+   * - code, code_valid, cal_done, cal_error
+     - output delay of 12.5 ns before the next rising edge
+     - a fifth of the cycle left to the chip's core
+   * - rst_n
+     - false path
+     - retimed by reset_sync
+
+The decision path runs from compclk through the comparator and the NOR latch back to the sequencer's falling-edge registers (design review C1). The comparator resets on the falling edge that registers its decision, and the latch holds the decision through that reset, so compp and compn change only after compclk rises. Their input delay is therefore counted from the arrival of the rising edge at the compclk port (a ``-reference_pin`` once the tree is built). The 12 ns maximum leaves the 19 ns margin of the Budgets section before the falling edge, and it also covers the boundary buffer in front of the comparator and the latch behind it, which have no budget of their own. The minimum is zero because no decision can start before its clock.
+
+The switch outputs must reach the driver within 2.25 ns of the falling edge, so that the DAC keeps its 29 ns of settling before the next rising edge. The constraint holds the logic's share of that time, from the edge at the clk port to the output port. The buffers and drivers outside come on top of it.
+
+Flow
+----
+
+``flow/run.sh WORK`` takes ikabin_logic through the kit's stock OpenROAD flow (``$FLOW_HOME``, platform ihp-sg13g2) with its work folders under WORK, and then times the routed block with ``flow/report.tcl``. ``make logic-flow`` runs it into ``build/flow``. The flow runs on two threads, synthesises with the slang reader and times both of the kit's Liberty corners in one session (slow: 1.08 V, 125 C and fast: 1.32 V, -40 C). The settings that depart from the platform's defaults are these:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - Value
+     - Reason
+   * - CORNERS
+     - slow fast
+     - repair at both corners, not one
+   * - ABC_AREA
+     - 1
+     - the 16 MHz clock leaves room, and every cell costs routing time
+   * - CORE_UTILIZATION, PLACE_DENSITY
+     - 45%, 0.6
+     - a trial by hand at 55% and 0.7 had not finished the first pass of detailed routing after 9 minutes
+   * - MAKE_TRACKS, FASTROUTE_TCL
+     - pitches of 0.48 um in x and 0.42 um in y on Metal1 to Metal5, layer adjustment 0.3
+     - the platform's tracks miss the cells' grid, as ``signoff help closing`` notes for this kit
+   * - CTS_CLUSTER_SIZE, CTS_BUF_DISTANCE
+     - 8, 100 um
+     - the Liberty fanout limit of 8 binds the clock tree too
+   * - CTS_ARGS
+     - as the flow's own, with ``-no_insertion_delay``
+     - no delay buffers between the sequencer's tree and the engine's (see Engine clock)
+   * - SKIP_CTS_REPAIR_TIMING, POST_CTS_TCL
+     - 1, ``flow/post_cts.tcl``
+     - the SDC is read again once the tree is built, and timing is repaired after that
+   * - HOLD_SLACK_MARGIN
+     - 0.15 ns
+     - the session with both corners mixes the latency of the gated clock
+   * - FILL_CELLS
+     - sg13g2_fill_1, sg13g2_fill_2
+     - no decap cells, because the fillers go in after detailed routing
+
+The flow's make lvs fails as installed and is not run. ``flow/report.tcl`` reads the final database and the flow's SPEF (OpenRCX with the platform's rules, one set of parasitics for both corners), reads the SDC with the tree built and reports each corner in a session of its own, so that no latency mixes two corners. It prints the worst setup and hold slack (recovery and removal included) and the slew, capacitance and fanout violations of each corner, and the antenna violations of the routed nets.
+
+The bench ``logic_flow`` runs the script in its own folder and prints:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - cells
+     - cells of the synthesised netlist
+   * - setup_slack_ns, hold_slack_ns
+     - worst of the slow and fast corners
+   * - violations
+     - the detailed router's last count of violations plus the antenna violations
+   * - route_drc, antenna_violations
+     - the two parts of violations
+   * - setup_slack_CORNER_ns, hold_slack_CORNER_ns, slew_violations_CORNER, capacitance_violations_CORNER, fanout_violations_CORNER
+     - each corner alone
+   * - flow_minutes
+     - wall time of the flow and the report
+
+The bench fails when the flow fails or when a figure is missing or not a number. A slack of about 1e30, which OpenSTA gives where nothing is timed, counts as missing.
+
+Reset test
+----------
+
+``rtl/tb/logic_reset_tb.sv`` runs ikabin_logic with the real engine in Icarus. The clock runs from the start, rst_n is asserted 10 ns in and held for four cycles, and 64 conversions follow. A comparator model gives a new seeded decision 5 ns after each rising edge of compclk and holds it, as the NOR latch does. From 1 ns after rst_n falls, every one of the 37 output bits is read 1 ns after each clock edge, and any bit that is ever x or z is listed. ``make logic`` compiles the testbench into ``build/rtl/logic_reset_tb.vvp``, and the bench ``engine_reset`` runs it and prints unknown_outputs (output bits that were ever unknown) and outputs_checked (output bits read). The bench fails when vvp fails, when either figure is missing, or when fewer than 32 codes come out of the 64 conversions, since such a run says nothing about the outputs after reset.
+
+The 64 conversions end long before cal_done, which comes after about 197 ms. A run by hand with the engine's CONVERSIONS parameter at 1024 (``defparam``) reached cal_done (with cal_error, since the seeded decisions are no converter's histogram) and gave no unknown output bit over 3500 conversions, with the engine's clock stopped after cal_done and codes still coming.
+
+Status
+------
+
+No run of the flow has yet finished its detailed routing. The one run of ``logic_flow`` through ``signoff sim`` (started 2026-12-21 08:31 UTC, two threads, on a machine shared with other simulations) ran into the bench's time-out of 55 minutes in the fourth pass of detailed routing, and the bench failed. It gave these figures on the way:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Figure
+   * - synthesis
+     - 15,859 cells, of which 2,859 registers and one latch
+   * - synthesis to the end of the clock tree
+     - 4.5 minutes
+   * - repair after the tree
+     - no setup violation, 2,578 hold buffers for the 0.15 ns margin
+   * - global routing, including 5.6 minutes of pin access
+     - 7.2 minutes, worst setup slack 0.076 ns (swp[9]) with global-route parasitics, both corners in one session
+   * - detailed routing, passes 0, 1 and 2
+     - 5751, 2025 and 1721 violations (Metal2 spacing and shorts), 13.6, 10.5 and about 8 minutes
+   * - detailed routing, pass 3
+     - 1259 violations at half of the pass, when the time-out ended the run
+
+The flow therefore takes far longer than the 10 minutes that the architecture's Verification section plans for it, and the rows flow_setup_slack, flow_hold_slack and flow_violations have no figure. The hold margin of 0.15 ns is the likely cause of most of the hold buffers: a trial by hand at 55% utilization, with a margin of 0.1 ns and the reset synchroniser on clk, inserted 19.

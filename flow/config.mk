@@ -1,0 +1,39 @@
+export DESIGN_NAME = ikabin_logic
+export DESIGN_NICKNAME = ikabin_logic
+export PLATFORM = ihp-sg13g2
+
+export VERILOG_FILES = $(DESIGN_DIR)/../rtl/sar_sequencer.sv \
+                       $(DESIGN_DIR)/../rtl/cal_engine.sv \
+                       $(DESIGN_DIR)/../rtl/ikabin_logic.sv
+export SYNTH_HDL_FRONTEND = slang
+export SDC_FILE = $(DESIGN_DIR)/ikabin_logic.sdc
+export IKABIN_SDC = $(SDC_FILE)
+
+export CORNERS = slow fast
+export ABC_AREA = 1
+export CORE_UTILIZATION = 45
+export PLACE_DENSITY = 0.6
+export TNS_END_PERCENT = 100
+
+export MAKE_TRACKS = $(DESIGN_DIR)/make_tracks.tcl
+export FASTROUTE_TCL = $(DESIGN_DIR)/fastroute.tcl
+
+# leaves within the Liberty fanout of 8
+export CTS_CLUSTER_SIZE = 8
+export CTS_BUF_DISTANCE = 100
+
+# no delay buffers, which would bring the sequencer's short tree up to the latency of
+# the engine's gated tree and make the DAC switch outputs late
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -no_insertion_delay \
+                  -sink_clustering_size $(CTS_CLUSTER_SIZE) -distance_between_buffers $(CTS_BUF_DISTANCE)
+
+# timing repair once the SDC is read again with the built tree
+export SKIP_CTS_REPAIR_TIMING = 1
+export POST_CTS_TCL = $(DESIGN_DIR)/post_cts.tcl
+
+# the flow times both corners in one session, where the gated clock's latency mixes them,
+# so hold is repaired with a margin; the report then times each corner alone
+export HOLD_SLACK_MARGIN = 0.15
+
+# no decap cells, because the fillers go in after detailed routing
+export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2

@@ -1,0 +1,19 @@
+#!/usr/bin/env bash
+# usage: flow/run.sh WORK_FOLDER [make variables]
+set -euo pipefail
+
+root=$(cd "$(dirname "$0")/.." && pwd)
+work=$(realpath -m "$1")
+shift
+: "${FLOW_HOME:?FLOW_HOME must name the OpenROAD flow}"
+
+# the flow writes into its working folder, so it runs from the work folder and never from FLOW_HOME
+mkdir -p "$work"
+cd "$work"
+make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" NUM_CORES=2 "$@" finish
+
+results=$work/results/ihp-sg13g2/ikabin_logic/base
+for corner in slow fast; do
+    IKABIN_CORNER=$corner IKABIN_RESULTS=$results IKABIN_SDC="$root/flow/ikabin_logic.sdc" \
+        openroad -no_init -exit -threads 1 "$root/flow/report.tcl" | tee "$work/report_$corner.log"
+done
