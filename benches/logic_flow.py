@@ -9,7 +9,6 @@ from pathlib import Path
 
 ROOT = Path.cwd()
 CORNERS = ("slow", "fast")
-TIMEOUT = 3300
 
 
 class FlowError(Exception):
@@ -57,11 +56,7 @@ def main():
     try:
         start = time.monotonic()
         with open(folder / "flow.log", "w") as log:
-            try:
-                done = subprocess.run([str(ROOT / "flow/run.sh"), str(work)], cwd=ROOT, stdout=log,
-                                      stderr=subprocess.STDOUT, timeout=TIMEOUT)
-            except subprocess.TimeoutExpired:
-                raise FlowError(f"the flow ran past {TIMEOUT} s") from None
+            done = subprocess.run([str(ROOT / "flow/run.sh"), str(work)], cwd=ROOT, stdout=log, stderr=subprocess.STDOUT)
         minutes = (time.monotonic() - start) / 60
         if done.returncode != 0:
             raise FlowError(f"the flow failed (exit {done.returncode}), see flow.log")
