@@ -12,9 +12,7 @@ from ikabin import calibration, measure, model
 SETS = 20
 UNIT_SIGMA = 0.05
 FIRST_SEED = 101
-SINE_SAMPLES = 4096
-SINE_CYCLES = 1499
-SINE_AMPLITUDE = 10 ** (-1 / 20)
+SINE_CYCLES = model_bench.SINE_CYCLES
 
 
 def true_weights(parameters):
@@ -25,6 +23,9 @@ def true_weights(parameters):
 
 
 def enob_bits(codes):
+    codes = np.asarray(codes, dtype=float)
+    if codes.shape != (model_bench.SINE_SAMPLES,) or not np.all(np.isfinite(codes)):
+        raise measure.MeasurementError(f"a sine record needs {model_bench.SINE_SAMPLES} finite codes")
     return (measure.sinad_db(codes, SINE_CYCLES) - 1.76) / 6.02
 
 
@@ -37,11 +38,12 @@ def real_codes(words, weights):
 def one_set(parameters, index, folder):
     seed = FIRST_SEED + index
     values = model.scaled(parameters, model.set_scale(seed, UNIT_SIGMA))
-    stream = model.convert(values, model_bench.calibration_input(seed, 3 * calibration.CONVERSIONS), seed, folder)
+    stream = model.convert(values, model_bench.calibration_input(seed, 3 * model_bench.PHASE_CONVERSIONS), seed, folder)
     result = calibration.calibrate(stream)
 
-    phase = 2 * math.pi * SINE_CYCLES * np.arange(SINE_SAMPLES) / SINE_SAMPLES + 0.1 * index
-    sine = model.convert(values, SINE_AMPLITUDE * np.sin(phase), seed, folder)
+    samples = model_bench.SINE_SAMPLES
+    phase = 2 * math.pi * SINE_CYCLES * np.arange(samples) / samples + 0.1 * index
+    sine = model.convert(values, model_bench.SINE_AMPLITUDE * np.sin(phase), seed, folder)
     true = enob_bits(real_codes(sine, true_weights(values)))
     uncalibrated = enob_bits(calibration.codes(sine, calibration.design_weights()))
     # after cal_error the engine keeps the design weights, so the converter's codes are those
