@@ -1,6 +1,6 @@
 # Ikabin
 
-Ikabin is a self-calibrating 10-bit, 1 MS/s successive-approximation ADC in IHP SG13G2 for the readout channel of a sensor chip. It runs from the 1.2 V digital supply (1.08 to 1.32 V, -40 to 85 C), takes a 1.0 V reference and converts a 2.0 Vpp differential input. A sub-radix-2 capacitor DAC (radix 1.86, eleven capacitors and twelve decisions a side) with monotonic switching gives every decision redundancy, and a blind partial-histogram calibration at start-up is to find the DAC weights from whatever input arrives. This release holds the whole converter on transistors with its sequencer, and the front end (comparator and both sampling switches) drawn in Magic, extracted and simulated in every converter bench. The calibration engine and the real-number model are not built yet (see Status).
+Ikabin is a self-calibrating 10-bit, 1 MS/s successive-approximation ADC in IHP SG13G2 for the readout channel of a sensor chip. It runs from the 1.2 V digital supply (1.08 to 1.32 V, -40 to 85 C), takes a 1.0 V reference and converts a 2.0 Vpp differential input. A sub-radix-2 capacitor DAC (radix 1.86, eleven capacitors and twelve decisions a side) with monotonic switching gives every decision redundancy, and a blind partial-histogram calibration at start-up finds the DAC weights from whatever input arrives. This release holds the whole converter on transistors with its sequencer, the front end (comparator and both sampling switches) drawn in Magic, extracted and simulated in every converter bench, the start-up calibration engine with its numpy reference, the logic top ikabin_logic, and a real-number model whose parameters come from block decks at each corner. The logic has not been routed, and the calibration misses its limit at the slow and fast corners (see Status).
 
 ```
  vinp ─[bootswitch]─┬─ topp ─[cdac p]─ botp[10:0] ─[dacdriver p]─ swp[10:0] ─┐
@@ -16,20 +16,27 @@ One conversion takes 16 cycles of the 16 MHz clock. The top plates track the inp
 
 ## Results
 
-Corners are typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -40 C, passives wcs) and fast (ff, 1.32 V, 85 C, passives bcs). Codes are reconstructed with the design weights, before calibration. Every figure in this table comes from the extracted front end (the project's own extraction of the drawn front end, with the DAC, drivers and logic boundary from their schematics), in one `signoff run` of each configuration: the `.ci/run` of commit c88aa57 on a clean clone, started 2026-12-21 06:02 UTC, which passed. The run before it, of commit b5e2850 with the same circuit and benches, gave the same figures but for the offset (-5.99 to 4.20 mV), except that dc_linearity at the fast corner stopped at the isolbox (see Status).
+Corners are typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -40 C, passives wcs) and fast (ff, 1.32 V, 85 C, passives bcs). Every figure in this table comes from one `signoff run` of each configuration, in «RUN». The transistor rows are simulated on the extracted front end (the project's own extraction of the drawn front end, with the DAC, drivers and logic boundary from their schematics), with codes reconstructed from the design weights, before calibration. The model rows come from the real-number model, whose parameters the same command measures on that extracted front end at the same corner. The logic rows come from RTL simulation.
 
 | Row | Figure | Limit | typical | slow | fast |
 |---|---|---|---|---|---|
 | dc_linearity | endpoint error of the inner four of six DC inputs at +-90% | 2 LSB | 0.6 | 0.8 | 0.4 |
 | full_scale | differential full scale from the outer two inputs | 1.9 to 2.05 Vpp | 1.9671 | 1.9692 | 1.9671 |
 | supply_ripple | shift of the mean of six unrounded codes under 30 mVpp, 5.3 MHz on the supply | 1.5 LSB | 0.000 | 0.000 | 0.000 |
-| conversion | 62.18, 32 samples of a -1 dBFS sine at 13/32 fs | 57 dB min | 62.18 | | |
+| conversion | SINAD, 32 samples of a -1 dBFS sine at 13/32 fs | 57 dB min | 62.18 | | |
 | analog_power | analog blocks, drivers and reference at 1 MS/s | 60 uW | 17.50 | | |
 | comparator_noise | input-referred noise, estimate from .noise, worst of vcm 0, 0.25, 0.5 V | 400 uV | 168.6 | 136.2 | 216.7 |
 | comparator_delay | decision at 1 mV overdrive after an opposite decision, worst of vcm 0, 0.25, 0.5 V | 10 ns | | 8.63 | |
-| comparator_offset | mean +-3 sigma of 16 mismatch samples, worst of vcm 0, 0.25, 0.5 V | +-20 mV | -6.01 to 4.20 | | |
+| comparator_offset | mean +-3 sigma of 16 mismatch samples, worst of vcm 0, 0.25, 0.5 V | +-20 mV | -5.99 to 4.20 | | |
+| model_agreement | largest difference of the model's and the transistors' unrounded codes, six DC inputs | 1 LSB | 0.478 | 0.000 | 0.478 |
+| model_sndr | model, -1 dBFS sine of 4096 samples after one start-up calibration | 57 dB min | 59.68 | 59.54 | 57.82 |
+| model_sndr_stretch | the same | 58 dB min, stretch | 59.68 | 59.54 | 57.82 (unmet) |
+| calibration_sets | model, worst of 20 sets at 5% unit sigma: true-weight less calibrated ENOB | 0.25 bits | 0.157 | 0.338 (unmet) | 0.559 (unmet) |
+| uncalibrated_enob | model, worst uncalibrated ENOB of the same sets | printed | 8.542 | 8.547 | 8.537 |
+| engine_failures, engine_streams | engine against its numpy reference, bit for bit | 0, 20 min | 0 of 22 | | |
+| reset_unknown, reset_checked | unknown output bits of ikabin_logic after reset | 0, 1 min | 0 of 37 | | |
 
-Empty cells are corners that the specification does not ask for. The front end alone (`signoff/frontend.toml`) gives 216.7 uV of comparator noise at worst, 7537 um2 of area and 606.9 fF of wiring capacitance. The figures on the schematic front end beside these, and the run that made each, are in the front-end description (doc/frontend.rst). The rows of the model, the calibration and the logic flow are open (see Status).
+Empty cells are corners that the specification does not ask for. The front end alone (`signoff/frontend.toml`) gives 216.7 uV of comparator noise at worst, 7537 um2 of area and 606.9 fF of wiring capacitance. The figures on the schematic front end beside these, and the run that made each, are in the front-end description (doc/frontend.rst). The rows of the logic flow have no figure (see Status).
 
 ## Set-up
 
@@ -40,7 +47,7 @@ make sim     # converts six DC inputs at the typical corner on the extracted fro
 make test    # what CI runs: the build, then pytest, the switch stress bench, the front-end LVS and signoff run on every configuration, side by side
 ```
 
-The project needs the tools of the chip image: ngspice 45 with XSPICE and the ivlng co-simulation library, Icarus Verilog built with libvvp, xschem, Magic, Netgen, KLayout with its Python module, GNU make, Python 3 with numpy and pytest, the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), and `signoff`, the project's sign-off command. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`. `.ci/run` installs the Debian and Python packages that are missing and then runs `make test`.
+The project needs the tools of the chip image: ngspice 45 with XSPICE and the ivlng co-simulation library, Icarus Verilog built with libvvp, Verilator, xschem, Magic, Netgen, KLayout with its Python module, Yosys and OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME` (for `make logic-flow`), GNU make, Python 3 with numpy and pytest, the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), and `signoff`, the project's sign-off command. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`. `.ci/run` installs the Debian and Python packages that are missing and then runs `make test`.
 
 ## Sign-off
 
@@ -54,14 +61,18 @@ The front end holds the kit's isolbox in each switch, for which Magic has no ext
 
 | Bench | Form | Rows | Wall time a run |
 |---|---|---|---|
-| comparator_noise | deck: transient for the integration time, bisection on the held clock level, .ac and .noise | comparator_noise | 0.4 to 1.1 min |
-| comparator_delay | deck: 60 ns of tracking, an opposite decision through a DAC bottom plate, then the measured one, both polarities | comparator_delay | 0.9 min |
-| comparator_offset | deck: two threshold searches (6 steps after a negative and 3 after a positive decision, to 0.63 mV), one mismatch sample a run | comparator_offset | 1.2 to 3.7 min |
-| dc_linearity | deck and post: six conversions through d_cosim | dc_linearity, full_scale | 12.5 min |
-| supply_ripple | command: a staircase of seven levels 0.5 LSB apart as two runs side by side, then six quiet and six rippled conversions as four runs | supply_ripple | 20.5 to 20.8 min |
-| conversion | command: 32 conversions as four runs of eight side by side, each led in by one conversion | conversion, analog_power | 20.6 min |
+| supply_ripple | command: a staircase of seven levels 0.5 LSB apart as two runs side by side, then six quiet and six rippled conversions as four runs | supply_ripple | «T» |
+| conversion | command: 32 conversions as four runs of eight side by side, each led in by one conversion | conversion, analog_power | «T» |
+| model | command: the block decks (two DAC runs, threshold searches and noise at 0.03 and 0.5 V), the six DC inputs on transistors as two runs, the same through the model, one calibration and a 4096-sample sine | model_agreement, model_sndr | «T» |
+| calibration_sets | command: the same block decks, then 20 capacitor sets through the model, each calibrated once | calibration_sets, uncalibrated_enob | «T» |
+| dc_linearity | deck and post: six conversions through d_cosim | dc_linearity, full_scale | «T» |
+| comparator_offset | deck: two threshold searches (6 steps after a negative and 3 after a positive decision, to 0.63 mV), one mismatch sample a run | comparator_offset | «T» |
+| comparator_noise | deck: transient for the integration time, bisection on the held clock level, .ac and .noise | comparator_noise | «T» |
+| comparator_delay | deck: 60 ns of tracking, an opposite decision through a DAC bottom plate, then the measured one, both polarities | comparator_delay | «T» |
+| engine_bench | command: 22 model decision streams through the engine in Verilator and through the numpy reference | engine_failures, engine_streams | «T» |
+| engine_reset | command: an Icarus run of ikabin_logic from reset | reset_unknown, reset_checked | «T» |
 
-Each time is the wall time of one run during the `.ci/run` of commit c88aa57 on a clean clone, started 2026-12-21 06:02 UTC on the 8-core machine with nothing else running. The command benches run four single-threaded ngspice side by side (the staircase two), and `make test` runs pytest, the stress bench, the LVS stand-in and both configurations side by side, so up to about twenty ngspice share the eight cores and each runs at about half the speed it has alone (a conversion takes about one minute alone). The whole `.ci/run` took 27.7 minutes, over the aim of 25 minutes.
+«TIMES»
 
 The whole-converter benches share `benches/converter.spice`: inputs from 50 ohm, the reference from an ideal 1.0 V behind 10 ohm into 20 pF of on-chip decoupling, the supply through 1 ohm with separate branches for the analog blocks (vdda) and the logic boundary cells (vddd), and a 16 MHz clock with 1 ns edges from 50 ohm into a kit buffer. Supply, reference and inputs come up from zero in 20 ns before reset is released, so the operating point is that of the unpowered circuit. The sequencer runs in Icarus through d_cosim, and each of its outputs reaches the analog side through an XSPICE bridge with 0.2 ns edges and then a kit standard cell. The co-simulation wrapper prints each decision word, which the post scripts read.
 
@@ -74,7 +85,7 @@ The project's own checks, run by `make test` beside `signoff run`:
 | `tests/test_mim_rules.py` | every cap_cmim of the cdac and ikabin_core within MIM.a, MIM.f and MIM.g |
 | `tests/test_measure.py`, `tests/test_supply_ripple.py`, `tests/test_conversion.py`, `tests/test_stress.py` | reconstruction, endpoint line, sine-fit 62.18, power, the ripple figure, the split runs and the stress parsers on inputs with known answers |
 
-Two planted faults stand in the configurations. `tests/faults/layout_input_via.patch` leaves out the via that joins the comparator's positive input route to the gates of M6, and `make lvs` must report a mismatch with it. `tests/faults/comparator_tail_width.patch` narrows the comparator's tail device tenfold in the schematic and the layout script, and comparator_delay at the slow corner must miss its limit on the extracted front end: the layout script draws the narrow device with every route still joined, as the note "Planted comparator fault and the narrow tail device" in doc/notes describes.
+Four planted faults stand in the configurations. `tests/faults/layout_input_via.patch` leaves out the via that joins the comparator's positive input route to the gates of M6, and `make lvs` must report a mismatch with it. `tests/faults/comparator_tail_width.patch` narrows the comparator's tail device tenfold in the schematic and the layout script, and comparator_delay at the slow corner must miss its limit on the extracted front end: the layout script draws the narrow device with every route still joined, as the note "Planted comparator fault and the narrow tail device" in doc/notes describes. `tests/faults/cdac_msb_oversize.patch` types the largest DAC capacitor as 596 units instead of 496, which breaks the sub-radix-2 rule at the first decision, and calibration_sets must miss its limit at the typical corner, where it is met. `tests/faults/engine_window_short.patch` makes the engine's left windows one code short in the RTL only, and engine_bench must count failures against the numpy reference.
 
 `make crossings` runs each block's shortest bench at the five corners that the specification's ranges allow beside its own three, outside CI (doc/crossings.rst).
 
@@ -85,9 +96,10 @@ Two planted faults stand in the configurations. `tests/faults/layout_input_via.p
 | `xschem/` | leaf schematics: bootswitch, comparator, cdac, dacdriver |
 | `spice/` | frontend and ikabin_core, hand-written SPICE above the leaves |
 | `layout/` | the Magic scripts of the front end, its own extraction and the KLayout LVS stand-in |
-| `rtl/` | sar_sequencer and its d_cosim wrapper |
+| `rtl/` | sar_sequencer and its d_cosim wrapper, cal_engine, ikabin_logic, the real-number model ikabin_model, and the testbenches of the engine and of the logic's reset |
+| `flow/` | the OpenROAD flow configuration, constraints and script of ikabin_logic |
 | `benches/` | sign-off decks, their post scripts, the command benches, the stress bench, the DAC settling deck and the crossings |
-| `ikabin/` | measurement in Python |
+| `ikabin/` | measurement, the model's parameters and runs, and the numpy reference of the engine, in Python |
 | `signoff/` | sign-off configurations, locked limits, pending list |
 | `doc/` | datasheet, block descriptions, the design review table, the crossings and notes on design failures |
 
