@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the specification, the locked limits and the plan, and a second reading of the plan added three cases (C1 to C3). C1 to C3 were worked through by hand against the plan and the cycle table. None of them was simulated in its failing form, because the clock tree of C1 and the engine of C2 and C3 are not built. Each row gives the failing case, its severity, the fix, and the test or run that covers it. "Not yet covered" means that the part that carries the fix is not built, and the case stands in ``signoff/pending``.
+The plan was reviewed before design work by reviewers who had only the specification, the locked limits and the plan, and a second reading of the plan added three cases (C1 to C3). C1 to C3 were worked through by hand against the plan and the cycle table. C2 and C3 are now run in the engine bench and the engine's tests, and C1 has its constraint in the flow, which has not yet routed the logic. Each row gives the failing case, its severity, the fix, and the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -76,7 +76,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - serious
      - The comparator resets on the falling edge that registers its decision. Behind a clock tree of about 0.8 ns and a 0.5 ns reset at the fast corner, every 1 is read as 0, and RTL co-simulation has no tree to show it.
      - A NOR latch of kit cells in ikabin_core holds the decision through reset, so the register reads a level that stays until the next evaluation. The flow must still bound the compp and compn paths from compclk.
-     - Every converter bench simulates the latch. The flow constraint is not yet covered.
+     - Every converter bench simulates the latch. ``flow/ikabin_logic.sdc`` bounds compp and compn at 0 to 12 ns from the clock at the compclk port, but no routed design has been timed with it (``signoff/pending``).
    * - C2
      - serious
      - For k = 7 the nearest left and right gap vectors come from different upper bits (at -9 and +9 units), so the counts between them hold 18 extra units and w7 is off by about 8.6 LSB.
@@ -91,7 +91,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
 Review of the first cut
 -----------------------
 
-The first cut on the schematic was read as a design review (the netlists, the SPICE above them, the sequencer, every bench and the logs of a whole sign-off run). Nothing fatal was found. F5 needs the real-number model and is not covered yet.
+The first cut on the schematic was read as a design review (the netlists, the SPICE above them, the sequencer, every bench and the logs of a whole sign-off run). Nothing fatal was found.
 
 .. list-table::
    :header-rows: 1

@@ -16,7 +16,7 @@ One conversion takes 16 cycles of the 16 MHz clock. The top plates track the inp
 
 ## Results
 
-Corners are typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -40 C, passives wcs) and fast (ff, 1.32 V, 85 C, passives bcs). Every figure in this table comes from one `signoff run` of each configuration, in «RUN». The transistor rows are simulated on the extracted front end (the project's own extraction of the drawn front end, with the DAC, drivers and logic boundary from their schematics), with codes reconstructed from the design weights, before calibration. The model rows come from the real-number model, whose parameters the same command measures on that extracted front end at the same corner. The logic rows come from RTL simulation.
+Corners are typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -40 C, passives wcs) and fast (ff, 1.32 V, 85 C, passives bcs). Every figure in this table comes from the `.ci/run` of commit 6bf822e on a clean clone, started 2026-12-21 11:01 UTC, but the model rows, which come from the `.ci/run` of commit c09aa5b (started 10:10 UTC, the same circuit, model and benches): in the run of 6bf822e the model bench stopped at the fast corner at the isolbox (see Status), and signoff then kept none of its figures. The transistor rows are simulated on the extracted front end (the project's own extraction of the drawn front end, with the DAC, drivers and logic boundary from their schematics), with codes reconstructed from the design weights, before calibration. The model rows come from the real-number model, whose parameters the same command measures on that extracted front end at the same corner. The logic rows come from RTL simulation.
 
 | Row | Figure | Limit | typical | slow | fast |
 |---|---|---|---|---|---|
@@ -61,18 +61,18 @@ The front end holds the kit's isolbox in each switch, for which Magic has no ext
 
 | Bench | Form | Rows | Wall time a run |
 |---|---|---|---|
-| supply_ripple | command: a staircase of seven levels 0.5 LSB apart as two runs side by side, then six quiet and six rippled conversions as four runs | supply_ripple | «T» |
-| conversion | command: 32 conversions as four runs of eight side by side, each led in by one conversion | conversion, analog_power | «T» |
-| model | command: the block decks (two DAC runs, threshold searches and noise at 0.03 and 0.5 V), the six DC inputs on transistors as two runs, the same through the model, one calibration and a 4096-sample sine | model_agreement, model_sndr | «T» |
-| calibration_sets | command: the same block decks, then 20 capacitor sets through the model, each calibrated once | calibration_sets, uncalibrated_enob | «T» |
-| dc_linearity | deck and post: six conversions through d_cosim | dc_linearity, full_scale | «T» |
-| comparator_offset | deck: two threshold searches (6 steps after a negative and 3 after a positive decision, to 0.63 mV), one mismatch sample a run | comparator_offset | «T» |
-| comparator_noise | deck: transient for the integration time, bisection on the held clock level, .ac and .noise | comparator_noise | «T» |
-| comparator_delay | deck: 60 ns of tracking, an opposite decision through a DAC bottom plate, then the measured one, both polarities | comparator_delay | «T» |
-| engine_bench | command: 22 model decision streams through the engine in Verilator and through the numpy reference | engine_failures, engine_streams | «T» |
-| engine_reset | command: an Icarus run of ikabin_logic from reset | reset_unknown, reset_checked | «T» |
+| supply_ripple | command: a staircase of seven levels 0.5 LSB apart as two runs side by side, then six quiet and six rippled conversions as four runs | supply_ripple | 18.1 to 18.4 min |
+| conversion | command: 32 conversions as four runs of eight side by side, each led in by one conversion | conversion, analog_power | 18.4 min |
+| model | command: the block decks (two DAC runs, threshold searches and noise at 0.03 and 0.5 V), the six DC inputs on transistors as two runs, the same through the model, one calibration and a 4096-sample sine | model_agreement, model_sndr | 7.6 to 7.9 min |
+| calibration_sets | command: the same block decks, then 20 capacitor sets through the model, each calibrated once | calibration_sets, uncalibrated_enob | 6.2 to 6.4 min |
+| dc_linearity | deck and post: six conversions through d_cosim | dc_linearity, full_scale | 11.4 to 12.0 min |
+| comparator_offset | deck: two threshold searches (6 steps after a negative and 3 after a positive decision, to 0.63 mV), one mismatch sample a run | comparator_offset | 0.9 to 3.4 min |
+| comparator_noise | deck: transient for the integration time, bisection on the held clock level, .ac and .noise | comparator_noise | 0.3 to 1.3 min |
+| comparator_delay | deck: 60 ns of tracking, an opposite decision through a DAC bottom plate, then the measured one, both polarities | comparator_delay | 0.8 to 0.9 min |
+| engine_bench | command: 22 model decision streams through the engine in Verilator and through the numpy reference | engine_failures, engine_streams | 3.0 min |
+| engine_reset | command: an Icarus run of ikabin_logic from reset | reset_unknown, reset_checked | under 0.1 min |
 
-«TIMES»
+Each time is the wall time of one run during the `.ci/run` of commit 6bf822e on a clean clone, started 2026-12-21 11:01 UTC on the 8-core machine with nothing else running (the model bench's run at the fast corner stopped early). The command benches run up to four single-threaded ngspice side by side, and `make test` runs pytest, the stress bench, the LVS stand-in and both configurations side by side, so up to about twenty ngspice share the eight cores. The sign-off command starts the benches in the order of the rows of the limits file, so model and calibration_sets start after the offset runs, about 24 minutes into the run, and the faults after every bench. The whole `.ci/run` took 35.6 minutes (41.7 minutes for c09aa5b, whose oversized-capacitor fault reran the model bench).
 
 The whole-converter benches share `benches/converter.spice`: inputs from 50 ohm, the reference from an ideal 1.0 V behind 10 ohm into 20 pF of on-chip decoupling, the supply through 1 ohm with separate branches for the analog blocks (vdda) and the logic boundary cells (vddd), and a 16 MHz clock with 1 ns edges from 50 ohm into a kit buffer. Supply, reference and inputs come up from zero in 20 ns before reset is released, so the operating point is that of the unpowered circuit. The sequencer runs in Icarus through d_cosim, and each of its outputs reaches the analog side through an XSPICE bridge with 0.2 ns edges and then a kit standard cell. The co-simulation wrapper prints each decision word, which the post scripts read.
 
@@ -84,8 +84,13 @@ The project's own checks, run by `make test` beside `signoff run`:
 | `make lvs` | the front end's GDS against its schematic in the kit's KLayout LVS deck |
 | `tests/test_mim_rules.py` | every cap_cmim of the cdac and ikabin_core within MIM.a, MIM.f and MIM.g |
 | `tests/test_measure.py`, `tests/test_supply_ripple.py`, `tests/test_conversion.py`, `tests/test_stress.py` | reconstruction, endpoint line, sine-fit 62.18, power, the ripple figure, the split runs and the stress parsers on inputs with known answers |
+| `tests/test_model.py` | the model's codes of known DC inputs on an ideal array, its seeds, Icarus against Verilator, and refused parameter files |
+| `tests/test_calibration.py` | the numpy reference of the engine on ideal streams with known weights, each rule of its gap vectors, windows, peaks and ends in both orders, cal_error, and refused streams |
+| `tests/test_calibration_sets.py` | true weights, the logic's rounding and the ENOB of ideal quantizers, and refused records |
 
 Four planted faults stand in the configurations. `tests/faults/layout_input_via.patch` leaves out the via that joins the comparator's positive input route to the gates of M6, and `make lvs` must report a mismatch with it. `tests/faults/comparator_tail_width.patch` narrows the comparator's tail device tenfold in the schematic and the layout script, and comparator_delay at the slow corner must miss its limit on the extracted front end: the layout script draws the narrow device with every route still joined, as the note "Planted comparator fault and the narrow tail device" in doc/notes describes. `tests/faults/cdac_msb_oversize.patch` types the largest DAC capacitor as 596 units instead of 496, which breaks the sub-radix-2 rule at the first decision, and calibration_sets must miss its limit at the typical corner, where it is met. `tests/faults/engine_window_short.patch` makes the engine's left windows one code short in the RTL only, and engine_bench must count failures against the numpy reference.
+
+`make logic-flow` runs ikabin_logic through the kit's stock OpenROAD flow (`flow/run.sh`, with the constraints of `flow/ikabin_logic.sdc`) into build/flow, outside CI, as the logic description (doc/logic.rst) and the note on its detailed routing describe.
 
 `make crossings` runs each block's shortest bench at the five corners that the specification's ranges allow beside its own three, outside CI (doc/crossings.rst).
 
@@ -105,9 +110,13 @@ Four planted faults stand in the configurations. `tests/faults/layout_input_via.
 
 ## Status
 
-Built: the four analog leaves, the front end drawn and extracted, the converter core, the sequencer, the benches of every transistor row, the crossings, and the comparator and layout faults. Not built: the start-up calibration engine and its numpy reference, the real-number model and its block decks, ikabin_logic and its OpenROAD flow, and the model and engine faults. Each stands in `signoff/pending` with its reason, as does the front end's LVS in the sign-off command.
+Built: the four analog leaves, the front end drawn and extracted, the converter core, the sequencer, the start-up calibration engine and its numpy reference, ikabin_logic with its reset test, the real-number model with its block decks, the benches of every row, the crossings, and the four planted faults. `signoff/pending` holds what is not met, each with its figure and reason:
+
+- calibration_sets misses its limit at the slow and fast corners (0.338 and 0.559 bits against 0.25). The comparator's threshold there moves with the previous decision (0.20 and 0.42 mV at 0.03 V common mode), so the histogram's bins alternate wide and narrow and the engine's peak level reads high. Three attempts are recorded in the note on calibration and the comparator's memory in doc/notes. model_sndr itself is met at every corner, and its stretch row of 58 dB is missed at the fast corner (57.82 dB).
+- The logic flow (`make logic-flow`) reaches global routing with positive setup slack, but its detailed routing did not finish within an hour in three attempts (the note on detailed routing of ikabin_logic), so logic_flow is not a bench of the sign-off run and its three rows have no figure.
+- The front end's LVS in the sign-off command, whose reader has no device for the kit's isolbox; `make lvs` stands in.
 
 Open problems that no row of `signoff/pending` can hold, because the rows they touch pass in some runs and not in others:
 
-- Any whole-converter bench can stop with "Timestep too small" at the isolbox of a sampling switch. The stop falls at the onset of the comparator's regeneration, where ngspice's Newton iterates run away and reach the isolbox's p-well diode, whose kit model has a 3 mV breakdown slope. It changes from run to run with the order of the extracted capacitors, which Magic writes differently each time. The `.ci/run` of b5e2850 lost dc_linearity at the fast corner to it, and the `.ci/run` of 24abea3 lost supply_ripple at the fast corner; the `.ci/run` of 2b64122, the landing run of f54d986 and the `.ci/run` of c88aa57 passed. The trials and what they show are in the note on the isolated-well timestep stop in doc/notes.
-- `.ci/run` took 27.7 to 35.4 minutes on eight cores in the five runs on record, over the aim of 25 minutes.
+- Any bench that simulates the whole converter or the comparator can stop with "Timestep too small" at the isolbox of a sampling switch. The stop falls at the onset of the comparator's regeneration, where ngspice's Newton iterates run away and reach the isolbox's p-well diode, whose kit model has a 3 mV breakdown slope. It changes from run to run with the order of the extracted capacitors, which Magic writes differently each time. The `.ci/run` of b5e2850 lost dc_linearity at the fast corner to it, the `.ci/run` of 24abea3 supply_ripple at the fast corner, and the `.ci/run` of c09aa5b the fast corner of the model bench under the oversized-capacitor fault, and the `.ci/run` of 6bf822e the fast corner of the model bench itself (model_dc3). Threshold searches by hand stopped at it too. The trials and what they show are in the note on the isolated-well timestep stop in doc/notes.
+- `.ci/run` took 35.6 minutes on eight cores in the last run, over the aim of 30 minutes. It is CPU-bound (about 260 CPU minutes), and about a third of each whole-converter transient goes to the 22 kit buffers of the switch words (the note on converter simulation time).

@@ -1,6 +1,6 @@
 # Ikabin datasheet
 
-Ikabin is a 10-bit, 1 MS/s differential SAR ADC in IHP SG13G2 with a sub-radix-2 capacitor DAC and monotonic switching. This sheet describes the converter core on transistors with its sequencer. The front end (comparator and both sampling switches) is drawn, and every `signoff run` figure below comes from the extracted front end with the DAC, drivers and logic boundary from their schematics, in the `.ci/run` of commit 2b64122 on a clean clone, started 2026-12-21 02:42 UTC. Codes are reconstructed with the design weights, before calibration.
+Ikabin is a 10-bit, 1 MS/s differential SAR ADC in IHP SG13G2 with a sub-radix-2 capacitor DAC, monotonic switching and a blind start-up calibration of its weights. This sheet describes the converter core on transistors, its logic (sequencer, calibration engine and reconstruction) and the real-number model that carries the converter through the calibration. The front end (comparator and both sampling switches) is drawn, and every transistor figure below comes from the extracted front end with the DAC, drivers and logic boundary from their schematics, in the `.ci/run` of commit 6bf822e on a clean clone (started 2026-12-21 11:01 UTC). The model rows and the plots come from the `.ci/run` of commit c09aa5b (started 10:10 UTC) with the same circuit, model and benches, because in the run of 6bf822e the model bench stopped at the isolbox at the fast corner. Model figures come from the real-number model with its parameters measured by block decks on that extracted front end at the same corner, and logic figures from RTL simulation.
 
 ## Operating conditions
 
@@ -25,22 +25,42 @@ Ikabin is a 10-bit, 1 MS/s differential SAR ADC in IHP SG13G2 with a sub-radix-2
 | compp, compn | output | decision held by the NOR latch, compp high when topp was above topn |
 | vdda, vddd, vss | supply | analog blocks, logic boundary cells, ground |
 
+## Ports of ikabin_logic
+
+| Port | Direction | Function |
+|---|---|---|
+| clk, rst_n | input | 16 MHz clock, reset active low, released through two registers |
+| compp, compn | input | decision from the NOR latch of ikabin_core |
+| sample, compclk, swp[10:0], swn[10:0] | output | to ikabin_core, as the sequencer's cycle table gives them |
+| code[9:0], code_valid | output | output code of the last conversion, valid for the cycle in which it is first presented |
+| cal_done, cal_error | output | calibration finished, and finished without weights |
+
+## Calibration
+
+After reset the engine watches three phases of 65536 conversions and then solves for the twelve weights, 3,148,852 clock cycles in all (197 ms at 16 MHz). Until cal_done, and for good after cal_error, the codes use the design weights. The input may be any signal that covers more than half of the range, and mid-scale with it: the benches use band-limited Gaussian noise of 0.3 V sigma differential. The output code is min(1023, (sum of dk weight_k + 32) >> 6), with weights in unsigned Q10.6 that sum to 1023 x 64. The engine's rules and fixed-point widths are in the engine description (doc/engine.rst).
+
 ## Performance
 
 | Figure | Condition | Min | Typ | Max | Limit | Run |
 |---|---|---|---|---|---|---|
-| DC endpoint error, inner four of six inputs | +-90% of full scale, every corner | 0.4 | 0.6 | 0.8 | 2 LSB | dc_linearity, extracted |
+| DC endpoint error, inner four of six inputs | +-90% of full scale, every corner, design weights | 0.4 | 0.6 | 0.8 | 2 LSB | dc_linearity, extracted |
 | Differential full scale | every corner | 1.9671 | 1.9671 | 1.9692 | 1.9 to 2.05 Vpp | dc_linearity, extracted |
-| 62.18 | -1 dBFS, 13/32 fs, 32 samples, typical | | 62.18 | | 57 dB min | conversion, extracted |
+| SINAD, design weights | -1 dBFS, 13/32 fs, 32 samples, typical | | 62.18 | | 57 dB min | conversion, extracted |
 | Power of analog blocks, drivers and reference | 1 MS/s, typical | | 17.50 | | 60 uW | conversion, extracted |
-| Code shift under supply ripple | 30 mVpp, 5.3 MHz square, every corner | 0.000 | 0.000 | 0.000 | 1.5 LSB | supply_ripple, extracted (b) |
-| Comparator noise, estimate from .noise | vcm 0 to 0.5 V, every corner | 123.3 | 169 | 216.7 | 400 uV | comparator_noise, extracted |
+| Code shift under supply ripple | 30 mVpp, 5.3 MHz square, every corner | 0.000 | 0.000 | 0.000 | 1.5 LSB | supply_ripple, extracted |
+| Comparator noise, estimate from .noise | vcm 0 to 0.5 V, every corner | 123.3 | 168.6 | 216.7 | 400 uV | comparator_noise, extracted |
 | Comparator decision time at 1 mV | slow corner, vcm 0 to 0.5 V, after an opposite decision | 3.97 | | 8.63 | 10 ns | comparator_delay, extracted |
-| Comparator offset, mean +-3 sigma | 16 mismatch samples, typical, vcm 0 to 0.5 V | -6.01 | | 4.20 | +-20 mV | comparator_offset, extracted (b) |
+| Comparator offset, mean +-3 sigma | 16 mismatch samples, typical, vcm 0 to 0.5 V | -5.99 | | 4.20 | +-20 mV | comparator_offset, extracted |
+| Model against transistors, six DC inputs | every corner, unrounded codes | 0.000 | 0.478 | 0.478 | 1 LSB | model, model and extracted |
+| SNDR after one calibration | -1 dBFS, 4096 samples, every corner | 57.82 | 59.68 | 59.68 | 57 dB min (58 dB stretch) | model, model |
+| ENOB gap, worst of 20 capacitor sets at 5% | true-weight less calibrated ENOB, every corner | 0.157 | 0.157 | 0.559 | 0.25 bits, unmet at slow and fast | calibration_sets, model |
+| Uncalibrated ENOB, worst of the same sets | every corner | 8.537 | 8.542 | 8.547 | printed | calibration_sets, model |
+| Engine against its numpy reference | 22 model decision streams | | 0 failures | | 0 | engine_bench, RTL |
+| Unknown outputs after reset | ikabin_logic in Icarus, 37 output bits | | 0 | | 0 | engine_reset, RTL |
 | Sampling switch Ron | vin 0 to 1.0 V, ff, 85 C at 1.32 V and at 1.08 V | 248 | | 343 | 500 ohm | `make stress`, schematic (b) |
 | Front-end area and wiring | drawn front end | | 7537 um2, 606.9 fF | | | `signoff run signoff/frontend.toml`, extracted |
 
-The typical column of the comparator noise gives the typical corner at 0 V common mode. Rows marked (b) come from the `.ci/run` of commit c88aa57 (started 2026-12-21 06:02 UTC), whose ripple staircase takes seven levels 0.5 LSB apart and whose offset search takes nine steps; in the run of 2b64122 the ripple shift was 0.000 to 0.159 LSB and the offset -5.77 to 4.08 mV. In the run of c88aa57 every other row repeated the figure above; the switch's Ron comes from its `make stress`, which holds only the two fast corners.
+The typical column gives the typical corner (for the comparator noise at 0 V common mode). The model's SNDR is 59.68 dB at typical, 59.54 dB at slow and 57.82 dB at fast. The row marked (b) comes from `make stress` in the `.ci/run` of commit c88aa57 (started 2026-12-21 06:02 UTC), which holds only the two fast corners. The logic has not been routed: its flow stops in detailed routing (doc/notes on the detailed routing of ikabin_logic), so no slack or area of the logic is given.
 
 ## Curves
 
@@ -48,6 +68,12 @@ The typical column of the comparator noise gives the typical corner at 0 V commo
 
 ![32 conversions of a -1 dBFS sine at the typical corner, with the fitted sine and the residual](conversion.png)
 
+![Spectrum of the model's -1 dBFS sine after one start-up calibration at the corner with the lowest model SNDR](model_spectrum.png)
+
+![ENOB of the 20 capacitor sets with their true weights, after calibration and with the design weights, at the three corners](calibration_sets.png)
+
+![Comparator noise against common mode at the three corners](comparator_noise.png)
+
 ![The drawn front end: switch xswitchp, the comparator on the axis and switch xswitchn, mirrored](frontend_layout.png)
 
-The first two plots are written by `doc/plots.py` from the logs of the sign-off run named above, and the layout by `doc/layout_plot.py` from build/layout/frontend.gds, both by `make plots`.
+The plots are written by `doc/plots.py` from the logs of the sign-off run named above, and the layout by `doc/layout_plot.py` from build/layout/frontend.gds, both by `make plots`.
