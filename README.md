@@ -88,7 +88,7 @@ The project's own checks, run by `make test` beside `signoff run`:
 | `tests/test_calibration.py` | the numpy reference of the engine on ideal streams with known weights, each rule of its gap vectors, windows, peaks and ends in both orders, cal_error, and refused streams |
 | `tests/test_calibration_sets.py` | true weights, the logic's rounding and the ENOB of ideal quantizers, and refused records |
 
-Four planted faults stand in the configurations. `tests/faults/layout_input_via.patch` leaves out the via that joins the comparator's positive input route to the gates of M6, and `make lvs` must report a mismatch with it. `tests/faults/comparator_tail_width.patch` narrows the comparator's tail device tenfold in the schematic and the layout script, and comparator_delay at the slow corner must miss its limit on the extracted front end: the layout script draws the narrow device with every route still joined, as the note "Planted comparator fault and the narrow tail device" in doc/notes describes. `tests/faults/cdac_msb_oversize.patch` types the largest DAC capacitor as 596 units instead of 496, which breaks the sub-radix-2 rule at the first decision, and calibration_sets must miss its limit at the typical corner, where it is met. `tests/faults/engine_window_short.patch` makes the engine's left windows one code short in the RTL only, and engine_bench must count failures against the numpy reference.
+Four planted faults stand in the configurations. `tests/faults/layout_input_via.patch` leaves out the via that joins the comparator's positive input route to the gates of M6, and `make lvs` must report a mismatch with it. `tests/faults/comparator_tail_width.patch` narrows the comparator's tail device tenfold in the schematic and the layout script, and comparator_delay at the slow corner must miss its limit on the extracted front end: the layout script draws the narrow device with every route still joined, as the note "Planted comparator fault and the narrow tail device" in doc/notes describes. `tests/faults/cdac_msb_oversize.patch` types the largest DAC capacitor as 596 units instead of 496, which breaks the sub-radix-2 rule at the first decision, and model_sndr must miss its limit: the fault run of the `.ci/run` of c09aa5b gave 23.66 dB at the typical and slow corners, with cal_error raised and the design weights kept, and its fast corner stopped at the isolbox. `tests/faults/engine_window_short.patch` makes the engine's left windows one code short in the RTL only, and engine_bench must count failures against the numpy reference.
 
 `make logic-flow` runs ikabin_logic through the kit's stock OpenROAD flow (`flow/run.sh`, with the constraints of `flow/ikabin_logic.sdc`) into build/flow, outside CI, as the logic description (doc/logic.rst) and the note on its detailed routing describe.
 
