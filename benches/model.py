@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from benches.conversion import KIT_CELLS, ROOT, RunError, kept_rows, link_sequencer, simulate
-from benches.supply_ripple import deck as converter_deck
+from benches.supply_ripple import deck as converter_deck, level_sources
 from ikabin import measure, model
 
 LEVELS = (-0.9, -0.54, -0.18, 0.18, 0.54, 0.9)
@@ -95,12 +95,6 @@ def dac_deck(levels, data):
     driven in the planned order, one conversion a microsecond, the first a lead-in."""
     sample_fall = 3 * PERIOD + FALLING
     stop = len(levels) * CONVERSION
-    points_p, points_n = [], []
-    for index, level in enumerate(levels):
-        begin = 0 if index == 0 else index * CONVERSION + 6e-9
-        end = (index + 1) * CONVERSION + 5e-9
-        points_p += [f"{begin:.4e} {VCM + level / 2:.6f}", f"{end:.4e} {VCM + level / 2:.6f}"]
-        points_n += [f"{begin:.4e} {VCM - level / 2:.6f}", f"{end:.4e} {VCM - level / 2:.6f}"]
     sample = [f"0 {{vdd}} {sample_fall:.4e} {{vdd}} {sample_fall + EDGE:.4e} 0"]
     for index in range(1, len(levels)):
         begin = index * CONVERSION
@@ -121,8 +115,7 @@ def dac_deck(levels, data):
         "vddd supply_pin vddd 0",
         "vreference reference 0 pwl(0 0 20n {vref})",
         "rreference reference vref 10",
-        "vinp input_p 0 pwl(" + " ".join(points_p) + ")",
-        "vinn input_n 0 pwl(" + " ".join(points_n) + ")",
+        *level_sources(levels),
         "binp input_p_powered 0 v = v(input_p)*v(power)",
         "binn input_n_powered 0 v = v(input_n)*v(power)",
         "rinp input_p_powered vinp 50",

@@ -18,21 +18,25 @@ RIPPLE_VPP = 0.03
 VCM = 0.5
 
 
-def deck(title, levels, ripple=0.0, start=0.0):
-    """A converter deck that holds each differential level for one conversion.
-
-    start is the time of the first level on the unsplit record, so that the ripple keeps its phase.
-    """
+def level_sources(levels):
+    """Input sources that hold each differential level for one conversion, changing early in its tracking."""
     points_p, points_n = [], []
     for index, level in enumerate(levels):
         begin = 0 if index == 0 else index * PERIOD + 6e-9
         end = (index + 1) * PERIOD + 5e-9
         points_p += [f"{begin:.4e} {VCM + level / 2:.6f}", f"{end:.4e} {VCM + level / 2:.6f}"]
         points_n += [f"{begin:.4e} {VCM - level / 2:.6f}", f"{end:.4e} {VCM - level / 2:.6f}"]
+    return ["vinp input_p 0 pwl(" + " ".join(points_p) + ")", "vinn input_n 0 pwl(" + " ".join(points_n) + ")"]
+
+
+def deck(title, levels, ripple=0.0, start=0.0):
+    """A converter deck that holds each differential level for one conversion.
+
+    start is the time of the first level on the unsplit record, so that the ripple keeps its phase.
+    """
     return "\n".join(header(title) + [
         f".param ripple={ripple} ripple_delay={-start:.4e}",
-        "vinp input_p 0 pwl(" + " ".join(points_p) + ")",
-        "vinn input_n 0 pwl(" + " ".join(points_n) + ")",
+        *level_sources(levels),
         ".save v(vinp) v(vinn)",
         ".control",
         "set num_threads=1",
