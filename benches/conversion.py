@@ -14,6 +14,14 @@ KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/
 PERIOD = 1e-6
 TIMEOUT = 1800
 
+# the isolbox of the sampling switch can stop a run with "Timestep too small" at the onset of
+# the comparator's regeneration, where a step of about 0.17 ns lets the Newton iterates run away;
+# forced time points over the 2.5 ns before the stop carry the run through
+REFINEMENTS = 3
+GRID_STEP = 20e-12
+GRID_BEFORE = 2.5e-9
+GRID_AFTER = 0.5e-9
+
 # -1 dBFS of the 2.0 Vpp differential full scale, 13 cycles in 32 samples
 # an ideal 10-bit quantizer gives 60.9 to 61.2 dB on this record, sampled 0 to 250 ns into each period,
 # near its median of 61.6 dB over all phases
@@ -49,20 +57,53 @@ def link_sequencer(folder):
     link.symlink_to(ROOT / "build/rtl/sar_cosim.vvp")
 
 
+def time_grid(stops):
+    """A source whose corners force time points every GRID_STEP around each stop, on a node of its own."""
+    windows = []
+    for stop in sorted(stops):
+        begin, end = max(stop - GRID_BEFORE, GRID_STEP), stop + GRID_AFTER
+        if windows and begin <= windows[-1][1] + GRID_STEP:
+            windows[-1][1] = max(windows[-1][1], end)
+        else:
+            windows.append([begin, end])
+    points = ["0 0"]
+    for begin, end in windows:
+        count = int(round((end - begin) / GRID_STEP))
+        points += [f"{begin + index * GRID_STEP:.7e} {index % 2}m" for index in range(count + 1)]
+        if count % 2:
+            points.append(f"{begin + (count + 1) * GRID_STEP:.7e} 0")
+    return ["* time points forced around earlier stops", "vgrid time_grid 0 pwl(" + " ".join(points) + ")", "rgrid time_grid 0 1meg"]
+
+
 def simulate(folder, name, text):
-    """One ngspice run in folder, returning its log. Raises RunError on any failure."""
-    path = folder / f"{name}.sp"
-    path.write_text(text)
-    try:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True, timeout=TIMEOUT)
-    except subprocess.TimeoutExpired:
-        raise RunError(f"{name} ran past {TIMEOUT} s") from None
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
-    errors = [line for line in log.splitlines() if re.match(r"\s*(error|fatal)\b", line, re.I) or "aborted" in line]
-    if done.returncode != 0 or errors:
-        raise RunError(f"ngspice failed on {name} (exit {done.returncode}): {errors[:2]}")
-    return log
+    """One ngspice run in folder, returning its log. Raises RunError on any failure.
+
+    A run that stops with "Timestep too small" is run again, up to REFINEMENTS times, with
+    time points forced over the few nanoseconds before each stop.
+    """
+    stops = []
+    lines = text.splitlines()
+    control = lines.index(".control") if ".control" in lines else len(lines)
+    while True:
+        path = folder / f"{name}.sp"
+        path.write_text("\n".join(lines[:control] + (time_grid(stops) if stops else []) + lines[control:]) + "\n")
+        try:
+            done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True, timeout=TIMEOUT)
+        except subprocess.TimeoutExpired:
+            raise RunError(f"{name} ran past {TIMEOUT} s") from None
+        log = done.stdout + done.stderr
+        (folder / f"{name}.log").write_text(log)
+        errors = [line for line in log.splitlines() if re.match(r"\s*(error|fatal)\b", line, re.I) or "aborted" in line]
+        if done.returncode == 0 and not errors:
+            return log
+        stop = re.search(r"Timestep too small; time = ([-+0-9.eE]+)", log)
+        if stop is None or len(stops) == REFINEMENTS:
+            raise RunError(f"ngspice failed on {name} (exit {done.returncode}): {errors[:2]}"
+                           + (f" after {len(stops)} runs with forced time points" if stops else ""))
+        stops.append(float(stop.group(1)))
+        (folder / f"{name}.stop{len(stops)}.log").write_text(log)
+        print(f"{name}: timestep too small at {stops[-1] * 1e9:.3f} ns, run again with time points "
+              f"every {GRID_STEP * 1e12:.0f} ps around it", flush=True)
 
 
 def side_by_side(folder, runs):

@@ -33,8 +33,8 @@ rinp input_p_powered vinp 50
 rinn input_n_powered vinn 50
 
 xcore vinp vinn vref clk rst_n clk_logic rst_logic_n sample compclk
-+ swp10 swp9 swp8 swp7 swp6 swp5 swp4 swp3 swp2 swp1 swp0
-+ swn10 swn9 swn8 swn7 swn6 swn5 swn4 swn3 swn2 swn1 swn0
++ swpb10 swpb9 swpb8 swpb7 swpb6 swpb5 swpb4 swpb3 swpb2 swpb1 swpb0
++ swnb10 swnb9 swnb8 swnb7 swnb6 swnb5 swnb4 swnb3 swnb2 swnb1 swnb0
 + compp compn vdda vddd 0 ikabin_core
 
 * logic boundary
@@ -42,11 +42,11 @@ abridge_in [clk_logic rst_logic_n compp compn] [clk_d rst_d compp_d compn_d] to_
 .model to_logic adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=10p fall_delay=10p)
 
 asequencer [clk_d rst_d compp_d compn_d]
-+ [sample_d compclk_d swp10_d swp9_d swp8_d swp7_d swp6_d swp5_d swp4_d swp3_d swp2_d swp1_d swp0_d
-+ swn10_d swn9_d swn8_d swn7_d swn6_d swn5_d swn4_d swn3_d swn2_d swn1_d swn0_d] sequencer
++ [sample_d compclk_d swpb10_d swpb9_d swpb8_d swpb7_d swpb6_d swpb5_d swpb4_d swpb3_d swpb2_d swpb1_d swpb0_d
++ swnb10_d swnb9_d swnb8_d swnb7_d swnb6_d swnb5_d swnb4_d swnb3_d swnb2_d swnb1_d swnb0_d] sequencer
 
-abridge_out [sample_d compclk_d swp10_d swp9_d swp8_d swp7_d swp6_d swp5_d swp4_d swp3_d swp2_d swp1_d swp0_d
-+ swn10_d swn9_d swn8_d swn7_d swn6_d swn5_d swn4_d swn3_d swn2_d swn1_d swn0_d]
-+ [sample compclk swp10 swp9 swp8 swp7 swp6 swp5 swp4 swp3 swp2 swp1 swp0
-+ swn10 swn9 swn8 swn7 swn6 swn5 swn4 swn3 swn2 swn1 swn0] to_analog
+abridge_out [sample_d compclk_d swpb10_d swpb9_d swpb8_d swpb7_d swpb6_d swpb5_d swpb4_d swpb3_d swpb2_d swpb1_d swpb0_d
++ swnb10_d swnb9_d swnb8_d swnb7_d swnb6_d swnb5_d swnb4_d swnb3_d swnb2_d swnb1_d swnb0_d]
++ [sample compclk swpb10 swpb9 swpb8 swpb7 swpb6 swpb5 swpb4 swpb3 swpb2 swpb1 swpb0
++ swnb10 swnb9 swnb8 swnb7 swnb6 swnb5 swnb4 swnb3 swnb2 swnb1 swnb0] to_analog
 .model to_analog dac_bridge(out_low=0 out_high={vdd} t_rise=0.2n t_fall=0.2n)

@@ -51,54 +51,54 @@ Xwbn8 botn8 vss cparasitic c=15f
 Xwbn7 botn7 vss cparasitic c=10f
 Xwbn6 botn6 vss cparasitic c=8f
 
-* switch buffers
-Xbp10 swp10 ap10 vddd vss sg13g2_buf_1
-Xbp9 swp9 ap9 vddd vss sg13g2_buf_1
-Xbp8 swp8 ap8 vddd vss sg13g2_buf_1
-Xbp7 swp7 ap7 vddd vss sg13g2_buf_1
-Xbp6 swp6 ap6 vddd vss sg13g2_buf_1
-Xbp5 swp5 ap5 vddd vss sg13g2_buf_1
-Xbp4 swp4 ap4 vddd vss sg13g2_buf_1
-Xbp3 swp3 ap3 vddd vss sg13g2_buf_1
-Xbp2 swp2 ap2 vddd vss sg13g2_buf_1
-Xbp1 swp1 ap1 vddd vss sg13g2_buf_1
-Xbp0 swp0 ap0 vddd vss sg13g2_buf_1
-Xbn10 swn10 an10 vddd vss sg13g2_buf_1
-Xbn9 swn9 an9 vddd vss sg13g2_buf_1
-Xbn8 swn8 an8 vddd vss sg13g2_buf_1
-Xbn7 swn7 an7 vddd vss sg13g2_buf_1
-Xbn6 swn6 an6 vddd vss sg13g2_buf_1
-Xbn5 swn5 an5 vddd vss sg13g2_buf_1
-Xbn4 swn4 an4 vddd vss sg13g2_buf_1
-Xbn3 swn3 an3 vddd vss sg13g2_buf_1
-Xbn2 swn2 an2 vddd vss sg13g2_buf_1
-Xbn1 swn1 an1 vddd vss sg13g2_buf_1
-Xbn0 swn0 an0 vddd vss sg13g2_buf_1
+* switch-line inverters, as in the core, driven by active-low lines
+Xip10 swp10 ap10 vddd vss sg13g2_inv_1
+Xip9 swp9 ap9 vddd vss sg13g2_inv_1
+Xip8 swp8 ap8 vddd vss sg13g2_inv_1
+Xip7 swp7 ap7 vddd vss sg13g2_inv_1
+Xip6 swp6 ap6 vddd vss sg13g2_inv_1
+Xip5 swp5 ap5 vddd vss sg13g2_inv_1
+Xip4 swp4 ap4 vddd vss sg13g2_inv_1
+Xip3 swp3 ap3 vddd vss sg13g2_inv_1
+Xip2 swp2 ap2 vddd vss sg13g2_inv_1
+Xip1 swp1 ap1 vddd vss sg13g2_inv_1
+Xip0 swp0 ap0 vddd vss sg13g2_inv_1
+Xin10 swn10 an10 vddd vss sg13g2_inv_1
+Xin9 swn9 an9 vddd vss sg13g2_inv_1
+Xin8 swn8 an8 vddd vss sg13g2_inv_1
+Xin7 swn7 an7 vddd vss sg13g2_inv_1
+Xin6 swn6 an6 vddd vss sg13g2_inv_1
+Xin5 swn5 an5 vddd vss sg13g2_inv_1
+Xin4 swn4 an4 vddd vss sg13g2_inv_1
+Xin3 swn3 an3 vddd vss sg13g2_inv_1
+Xin2 swn2 an2 vddd vss sg13g2_inv_1
+Xin1 swn1 an1 vddd vss sg13g2_inv_1
+Xin0 swn0 an0 vddd vss sg13g2_inv_1
 
 * decisions of a small positive input with design weights
 * c11 gets 250 ns to settle fully, the rest follow at the 62.5 ns bit period
-Vsp10 ap10 0 pwl(0 0 281.25n 0 281.45n {vdd} 1187.5n {vdd} 1187.7n 0)
-Vsp9 ap9 0 0
-Vsp8 ap8 0 0
-Vsp7 ap7 0 0
-Vsp6 ap6 0 0
-Vsp5 ap5 0 pwl(0 0 781.25n 0 781.45n {vdd} 1187.5n {vdd} 1187.7n 0)
-Vsp4 ap4 0 pwl(0 0 843.75n 0 843.95n {vdd} 1187.5n {vdd} 1187.7n 0)
-Vsp3 ap3 0 0
-Vsp2 ap2 0 pwl(0 0 968.75n 0 968.95n {vdd} 1187.5n {vdd} 1187.7n 0)
-Vsp1 ap1 0 pwl(0 0 1031.25n 0 1031.45n {vdd} 1187.5n {vdd} 1187.7n 0)
-Vsp0 ap0 0 0
-Vsn10 an10 0 0
-Vsn9 an9 0 pwl(0 0 531.25n 0 531.45n {vdd} 1187.5n {vdd} 1187.7n 0)
-Vsn8 an8 0 pwl(0 0 593.75n 0 593.95n {vdd} 1187.5n {vdd} 1187.7n 0)
-Vsn7 an7 0 pwl(0 0 656.25n 0 656.45n {vdd} 1187.5n {vdd} 1187.7n 0)
-Vsn6 an6 0 pwl(0 0 718.75n 0 718.95n {vdd} 1187.5n {vdd} 1187.7n 0)
-Vsn5 an5 0 0
-Vsn4 an4 0 0
-Vsn3 an3 0 pwl(0 0 906.25n 0 906.45n {vdd} 1187.5n {vdd} 1187.7n 0)
-Vsn2 an2 0 0
-Vsn1 an1 0 0
-Vsn0 an0 0 pwl(0 0 1093.75n 0 1093.95n {vdd} 1187.5n {vdd} 1187.7n 0)
+Vsp10 ap10 0 pwl(0 {vdd} 281.25n {vdd} 281.45n 0 1187.5n 0 1187.7n {vdd})
+Vsp9 ap9 0 {vdd}
+Vsp8 ap8 0 {vdd}
+Vsp7 ap7 0 {vdd}
+Vsp6 ap6 0 {vdd}
+Vsp5 ap5 0 pwl(0 {vdd} 781.25n {vdd} 781.45n 0 1187.5n 0 1187.7n {vdd})
+Vsp4 ap4 0 pwl(0 {vdd} 843.75n {vdd} 843.95n 0 1187.5n 0 1187.7n {vdd})
+Vsp3 ap3 0 {vdd}
+Vsp2 ap2 0 pwl(0 {vdd} 968.75n {vdd} 968.95n 0 1187.5n 0 1187.7n {vdd})
+Vsp1 ap1 0 pwl(0 {vdd} 1031.25n {vdd} 1031.45n 0 1187.5n 0 1187.7n {vdd})
+Vsp0 ap0 0 {vdd}
+Vsn10 an10 0 {vdd}
+Vsn9 an9 0 pwl(0 {vdd} 531.25n {vdd} 531.45n 0 1187.5n 0 1187.7n {vdd})
+Vsn8 an8 0 pwl(0 {vdd} 593.75n {vdd} 593.95n 0 1187.5n 0 1187.7n {vdd})
+Vsn7 an7 0 pwl(0 {vdd} 656.25n {vdd} 656.45n 0 1187.5n 0 1187.7n {vdd})
+Vsn6 an6 0 pwl(0 {vdd} 718.75n {vdd} 718.95n 0 1187.5n 0 1187.7n {vdd})
+Vsn5 an5 0 {vdd}
+Vsn4 an4 0 {vdd}
+Vsn3 an3 0 pwl(0 {vdd} 906.25n {vdd} 906.45n 0 1187.5n 0 1187.7n {vdd})
+Vsn2 an2 0 {vdd}
+Vsn1 an1 0 {vdd}
+Vsn0 an0 0 pwl(0 {vdd} 1093.75n {vdd} 1093.95n 0 1187.5n 0 1187.7n {vdd})
 
 .options method=gear reltol=1e-4
 
@@ -126,7 +126,7 @@ meas tran t10 when error=10e-3 cross=last from=281.25n to=525n
 meas tran t1 when error=1e-3 cross=last from=281.25n to=525n
 let tau = (t1 - t10) / ln(10)
 
-* settling from the buffer input edge, which stands for the comparator clock edge
+* settling from the inverter input edge, which stands for the comparator clock edge
 meas tran t_settle when error=tolerance cross=last from=281.25n to=525n
 let settle = t_settle - 281.25e-9
 let diff_error = abs(diff - diff_final)
@@ -152,7 +152,7 @@ end
 
 * driver delay from its input to its output, both at mid-swing
 meas tran driver_delay trig v(swp10) val=0.5*vddd_level rise=1 targ v(botp10) val=0.5*vref_level fall=1
-meas tran buffer_delay trig v(ap10) val=0.5*vddd_level rise=1 targ v(swp10) val=0.5*vddd_level rise=1
+meas tran inverter_delay trig v(ap10) val=0.5*vddd_level fall=1 targ v(swp10) val=0.5*vddd_level rise=1
 meas tran vref_dip min v(vref) from=281n to=300n
 
 * reference charge over one conversion and the reset that follows

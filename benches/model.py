@@ -69,24 +69,24 @@ def planned_words(level, parasitic_units=PLANNED_PARASITIC_UNITS):
 
 
 def switch_times(decisions, start):
-    """Times at which each switch line rises, for one conversion that starts (tracking) at start."""
+    """Times at which each switch line turns on, for one conversion that starts (tracking) at start."""
     times = {}
     for index, decision in enumerate(decisions[:-1]):
         k = 11 - index
         cycle = 4 + index
         side = "p" if decision else "n"
-        times[f"sw{side}{k - 1}"] = start + cycle * PERIOD + FALLING
+        times[f"sw{side}b{k - 1}"] = start + cycle * PERIOD + FALLING
     return times
 
 
 def pulse_points(pieces):
-    """PWL points of a logic line from (rise, fall) pairs; fall None holds it high."""
+    """PWL points of an active-low switch line from (on, off) pairs; off None holds it on."""
     high = "{vdd}"
-    points = ["0 0"]
-    for rise, fall in pieces:
-        points += [f"{rise:.4e} 0", f"{rise + EDGE:.4e} {high}"]
-        if fall is not None:
-            points += [f"{fall:.4e} {high}", f"{fall + EDGE:.4e} 0"]
+    points = [f"0 {high}"]
+    for on, off in pieces:
+        points += [f"{on:.4e} {high}", f"{on + EDGE:.4e} 0"]
+        if off is not None:
+            points += [f"{off:.4e} 0", f"{off + EDGE:.4e} {high}"]
     return " ".join(points)
 
 
@@ -130,21 +130,23 @@ def dac_deck(levels, data):
     switches = [switch_times(planned_words(level), index * CONVERSION) for index, level in enumerate(levels)]
     for side in "pn":
         for k in range(10, -1, -1):
-            name = f"sw{side}{k}"
+            name = f"sw{side}b{k}"
             pieces = [(times[name], (index + 1) * CONVERSION + RISING) for index, times in enumerate(switches) if name in times]
-            lines.append(f"v{name} {name} 0 pwl({pulse_points(pieces)})" if pieces else f"v{name} {name} 0 0")
+            lines.append(f"v{name} {name} 0 pwl({pulse_points(pieces)})" if pieces else f"v{name} {name} 0 {{vdd}}")
     lines += [
         "",
         "xcore vinp vinn vref clk rst_n clk_logic rst_logic_n sample compclk",
-        "+ swp10 swp9 swp8 swp7 swp6 swp5 swp4 swp3 swp2 swp1 swp0",
-        "+ swn10 swn9 swn8 swn7 swn6 swn5 swn4 swn3 swn2 swn1 swn0",
+        "+ swpb10 swpb9 swpb8 swpb7 swpb6 swpb5 swpb4 swpb3 swpb2 swpb1 swpb0",
+        "+ swnb10 swnb9 swnb8 swnb7 swnb6 swnb5 swnb4 swnb3 swnb2 swnb1 swnb0",
         "+ compp compn vdda vddd 0 ikabin_core",
         "",
         ".save v(xcore.topp) v(xcore.topn)",
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
-        f"tran 1n {stop:.4e} {CONVERSION:.4e}",
+        # steps of up to 10 ns between the edges moved no step or held value by more than 2 uV
+        # against 1 ns steps at the typical corner, and cut the run by a third
+        f"tran 1n {stop:.4e} {CONVERSION:.4e} 10n",
         f"wrdata {data} v(xcore.topp) v(xcore.topn)",
         ".endc",
         ".end",

@@ -11,7 +11,7 @@ Each DAC half has its own dacdriver, eleven inverters supplied from the referenc
      - Function
    * - in[10:0]
      - input
-     - switch word from kit buffers on vddd, 1 switches the plate to vss
+     - switch word from kit inverters on vddd, 1 switches the plate to vss
    * - out[10:0]
      - output
      - bottom plates of c11 down to c1
@@ -72,7 +72,7 @@ The inputs swing to vddd (1.08 to 1.32 V) while the drivers run from vref. A hig
 Settling
 --------
 
-benches/dac_settling.sp is a design deck, run by hand and not by the signoff command. It holds both halves as in the core: kit buffers on vddd into each dacdriver, the cdac, a front-end load of about 40 fF on each top plate, the core's estimated bottom-plate loads, and the reference from an ideal 1.0 V source behind 10 ohm into four cap_cmim devices of 57.7 x 57.7 um. It switches c11 on the positive side and gives it 250 ns, then switches c10 down to c1 at the 62.5 ns bit period in the order of a small positive input, and finally returns to tracking. The time constant is taken from the final approach of the top plate (its error from 10 mV down to 1 mV). Settling is counted from the buffer input edge, which stands for the falling edge of the comparator clock, to the last time the error exceeds 0.47 mV (a quarter of the 1.88 mV LSB of the fast corner). The step check compares the differential top-plate voltage at each following rising edge of the comparator clock with its value 61 ns after the switch. The reference charge is integrated over the conversion and the reset that follows.
+benches/dac_settling.sp is a design deck, run by hand and not by the signoff command. It holds both halves as in the core: kit inverters on vddd into each dacdriver, driven by active-low lines, the cdac, a front-end load of about 40 fF on each top plate, the core's estimated bottom-plate loads, and the reference from an ideal 1.0 V source behind 10 ohm into four cap_cmim devices of 57.7 x 57.7 um. It switches c11 on the positive side and gives it 250 ns, then switches c10 down to c1 at the 62.5 ns bit period in the order of a small positive input, and finally returns to tracking. The time constant is taken from the final approach of the top plate (its error from 10 mV down to 1 mV). Settling is counted from the inverter input edge, which stands for the falling edge of the comparator clock, to the last time the error exceeds 0.47 mV (a quarter of the 1.88 mV LSB of the fast corner). The step check compares the differential top-plate voltage at each following rising edge of the comparator clock with its value 61 ns after the switch. The reference charge is integrated over the conversion and the reset that follows.
 
 The figures below come from hand runs of that deck on the schematic netlists, with the corner headers of ``make corners``.
 

@@ -18,7 +18,7 @@ ikabin_logic is the digital part of the converter. It holds the sequencer, the s
    * - compp, compn
      - input
      - decision from the NOR latch of ikabin_core
-   * - sample, compclk, swp[10:0], swn[10:0]
+   * - sample, compclk, swp_b[10:0], swn_b[10:0]
      - output
      - to the front end and the DAC drivers, as in the sequencer description
    * - code[9:0]
@@ -76,7 +76,7 @@ The SDC (``flow/ikabin_logic.sdc``) is read by the flow and, with the clock tree
    * - compp, compn, from compclk
      - input delay of 0 to 12 ns from the rising edge of clk at the compclk port
      - 10 ns decision of the comparator (specification) and 2 ns for the clock edge to the comparator clock (architecture, Budgets)
-   * - sample, swp, swn
+   * - sample, swp_b, swn_b
      - output delay of 29 ns before the next rising edge
      - DAC settling (architecture, Budgets)
    * - code, code_valid, cal_done, cal_error
@@ -177,7 +177,7 @@ No run of the flow has yet finished its detailed routing. The one run of ``logic
    * - repair after the tree
      - no setup violation, 2,578 hold buffers for the 0.15 ns margin
    * - global routing, including 5.6 minutes of pin access
-     - 7.2 minutes, worst setup slack 0.076 ns (swp[9]) with global-route parasitics, both corners in one session
+     - 7.2 minutes, worst setup slack 0.076 ns (swp[9], the port's name before the switch words became active low) with global-route parasitics, both corners in one session
    * - detailed routing, passes 0, 1 and 2
      - 5751, 2025 and 1721 violations (Metal2 spacing and shorts), 13.6, 10.5 and about 8 minutes
    * - detailed routing, pass 3

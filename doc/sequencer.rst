@@ -21,9 +21,9 @@ sar_sequencer runs one conversion every 16 cycles of the 16 MHz clock. It drives
    * - compclk
      - output
      - comparator evaluates while high, a gated copy of clk
-   * - swp[10:0], swn[10:0]
+   * - swp_b[10:0], swn_b[10:0]
      - output
-     - switch words, 1 takes the bottom plate of that capacitor to ground
+     - switch words, active low, 0 takes the bottom plate of that capacitor to ground
    * - decision[11:0]
      - output
      - d11 to d0 of the last conversion
@@ -54,7 +54,7 @@ A cycle begins on the rising edge of clk.
    * - 4
      - 0
      - high half
-     - d11 is registered, swp[10] or swn[10] is set
+     - d11 is registered, swp_b[10] or swn_b[10] falls
    * - 5 to 14
      - 0
      - high half

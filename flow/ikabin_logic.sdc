@@ -38,8 +38,8 @@ set_false_path -from [get_ports rst_n]
 
 # the drivers must switch within 2.25 ns of the falling edge, so the DAC keeps its
 # 29 ns of settling before the next rising edge (architecture, Budgets)
-set_output_delay -clock clk -max 29.0 [get_ports {sample swp[*] swn[*]}]
-set_output_delay -clock clk -min 0.0 [get_ports {sample swp[*] swn[*]}]
+set_output_delay -clock clk -max 29.0 [get_ports {sample swp_b[*] swn_b[*]}]
+set_output_delay -clock clk -min 0.0 [get_ports {sample swp_b[*] swn_b[*]}]
 
 # code and flags go to the chip's core, which takes them on the next rising edge;
 # a fifth of the cycle is left to it

@@ -19,7 +19,7 @@ check_setup -verbose
 report_checks -path_delay max -group_path_count 3 -format full_clock_expanded -digits 3
 report_checks -path_delay min -group_path_count 3 -format full_clock_expanded -digits 3
 report_checks -path_delay max -from [get_ports {compp compn}] -format full_clock_expanded -digits 3
-report_checks -path_delay max -to [get_ports {sample swp[*] swn[*]}] -format full_clock_expanded -digits 3
+report_checks -path_delay max -to [get_ports {sample swp_b[*] swn_b[*]}] -format full_clock_expanded -digits 3
 report_check_types -max_slew -max_capacitance -max_fanout -violators
 report_arrival [get_ports compclk]
 report_clock_latency

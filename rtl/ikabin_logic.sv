@@ -7,8 +7,8 @@ module ikabin_logic (
     input  logic        compn,
     output logic        sample,
     output logic        compclk,
-    output logic [10:0] swp,
-    output logic [10:0] swn,
+    output logic [10:0] swp_b,
+    output logic [10:0] swn_b,
     output logic [9:0]  code,
     output logic        code_valid,
     output logic        cal_done,
@@ -52,8 +52,8 @@ module ikabin_logic (
         .compn          (compn),
         .sample         (sample),
         .compclk        (compclk),
-        .swp            (swp),
-        .swn            (swn),
+        .swp_b          (swp_b),
+        .swn_b          (swn_b),
         .decision       (decision),
         .decision_valid (decision_valid)
     );

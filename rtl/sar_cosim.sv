@@ -13,13 +13,13 @@ module sar_cosim (
     logic        compn;
     logic        sample;
     logic        compclk;
-    logic [10:0] swp;
-    logic [10:0] swn;
+    logic [10:0] swp_b;
+    logic [10:0] swn_b;
     logic [11:0] decision;
     logic        decision_valid;
 
     assign {clk, rst_n, compp, compn} = in;
-    assign out = {sample, compclk, swp, swn};
+    assign out = {sample, compclk, swp_b, swn_b};
 
     sar_sequencer sequencer (
         .clk            (clk),
@@ -28,8 +28,8 @@ module sar_cosim (
         .compn          (compn),
         .sample         (sample),
         .compclk        (compclk),
-        .swp            (swp),
-        .swn            (swn),
+        .swp_b          (swp_b),
+        .swn_b          (swn_b),
         .decision       (decision),
         .decision_valid (decision_valid)
     );

@@ -7,8 +7,8 @@ module sar_sequencer (
     input  logic        compn,
     output logic        sample,
     output logic        compclk,
-    output logic [10:0] swp,
-    output logic [10:0] swn,
+    output logic [10:0] swp_b,
+    output logic [10:0] swn_b,
     output logic [11:0] decision,
     output logic        decision_valid
 );
@@ -78,8 +78,9 @@ module sar_sequencer (
     // before the first evaluation, so the held step settles before d11 is taken
     assign sample = track & ~closing;
 
-    // bottom plates return to vref from the first tracking edge
-    assign swp = switch_p & {11{~sample}};
-    assign swn = switch_n & {11{~sample}};
+    // bottom plates return to vref from the first tracking edge. The words leave active low
+    // because each line reaches its driver through one kit inverter
+    assign swp_b = ~(switch_p & {11{~sample}});
+    assign swn_b = ~(switch_n & {11{~sample}});
 
 endmodule

@@ -1,8 +1,8 @@
 * ikabin converter core: front end, two dac halves, logic boundary cells
 
 .subckt ikabin_core vinp vinn vref clk rst_n clk_logic rst_logic_n sample compclk
-+ swp10 swp9 swp8 swp7 swp6 swp5 swp4 swp3 swp2 swp1 swp0
-+ swn10 swn9 swn8 swn7 swn6 swn5 swn4 swn3 swn2 swn1 swn0
++ swpb10 swpb9 swpb8 swpb7 swpb6 swpb5 swpb4 swpb3 swpb2 swpb1 swpb0
++ swnb10 swnb9 swnb8 swnb7 swnb6 swnb5 swnb4 swnb3 swnb2 swnb1 swnb0
 + compp compn vdda vddd vss
 
 * clock and reset into the logic
@@ -21,29 +21,29 @@ xfrontend vinp vinn topp topn sample_a compclk_a outp outn vdda vss frontend
 xlatch_p compp outn compn vddd vss sg13g2_nor2_1
 xlatch_n compn outp compp vddd vss sg13g2_nor2_1
 
-* switch words to the drivers
-xbuf_p10 swpa10 swp10 vddd vss sg13g2_buf_1
-xbuf_p9 swpa9 swp9 vddd vss sg13g2_buf_1
-xbuf_p8 swpa8 swp8 vddd vss sg13g2_buf_1
-xbuf_p7 swpa7 swp7 vddd vss sg13g2_buf_1
-xbuf_p6 swpa6 swp6 vddd vss sg13g2_buf_1
-xbuf_p5 swpa5 swp5 vddd vss sg13g2_buf_1
-xbuf_p4 swpa4 swp4 vddd vss sg13g2_buf_1
-xbuf_p3 swpa3 swp3 vddd vss sg13g2_buf_1
-xbuf_p2 swpa2 swp2 vddd vss sg13g2_buf_1
-xbuf_p1 swpa1 swp1 vddd vss sg13g2_buf_1
-xbuf_p0 swpa0 swp0 vddd vss sg13g2_buf_1
-xbuf_n10 swna10 swn10 vddd vss sg13g2_buf_1
-xbuf_n9 swna9 swn9 vddd vss sg13g2_buf_1
-xbuf_n8 swna8 swn8 vddd vss sg13g2_buf_1
-xbuf_n7 swna7 swn7 vddd vss sg13g2_buf_1
-xbuf_n6 swna6 swn6 vddd vss sg13g2_buf_1
-xbuf_n5 swna5 swn5 vddd vss sg13g2_buf_1
-xbuf_n4 swna4 swn4 vddd vss sg13g2_buf_1
-xbuf_n3 swna3 swn3 vddd vss sg13g2_buf_1
-xbuf_n2 swna2 swn2 vddd vss sg13g2_buf_1
-xbuf_n1 swna1 swn1 vddd vss sg13g2_buf_1
-xbuf_n0 swna0 swn0 vddd vss sg13g2_buf_1
+* switch words to the drivers, active low from the logic
+xinv_p10 swpa10 swpb10 vddd vss sg13g2_inv_1
+xinv_p9 swpa9 swpb9 vddd vss sg13g2_inv_1
+xinv_p8 swpa8 swpb8 vddd vss sg13g2_inv_1
+xinv_p7 swpa7 swpb7 vddd vss sg13g2_inv_1
+xinv_p6 swpa6 swpb6 vddd vss sg13g2_inv_1
+xinv_p5 swpa5 swpb5 vddd vss sg13g2_inv_1
+xinv_p4 swpa4 swpb4 vddd vss sg13g2_inv_1
+xinv_p3 swpa3 swpb3 vddd vss sg13g2_inv_1
+xinv_p2 swpa2 swpb2 vddd vss sg13g2_inv_1
+xinv_p1 swpa1 swpb1 vddd vss sg13g2_inv_1
+xinv_p0 swpa0 swpb0 vddd vss sg13g2_inv_1
+xinv_n10 swna10 swnb10 vddd vss sg13g2_inv_1
+xinv_n9 swna9 swnb9 vddd vss sg13g2_inv_1
+xinv_n8 swna8 swnb8 vddd vss sg13g2_inv_1
+xinv_n7 swna7 swnb7 vddd vss sg13g2_inv_1
+xinv_n6 swna6 swnb6 vddd vss sg13g2_inv_1
+xinv_n5 swna5 swnb5 vddd vss sg13g2_inv_1
+xinv_n4 swna4 swnb4 vddd vss sg13g2_inv_1
+xinv_n3 swna3 swnb3 vddd vss sg13g2_inv_1
+xinv_n2 swna2 swnb2 vddd vss sg13g2_inv_1
+xinv_n1 swna1 swnb1 vddd vss sg13g2_inv_1
+xinv_n0 swna0 swnb0 vddd vss sg13g2_inv_1
 
 * dac halves
 xdriver_p swpa10 swpa9 swpa8 swpa7 swpa6 swpa5 swpa4 swpa3 swpa2 swpa1 swpa0

@@ -135,3 +135,68 @@ def test_main_exits_non_zero_without_a_power_figure(environment, monkeypatch, ca
     assert "reference_amps" in str(stopped.value.code)
     printed = capsys.readouterr().out
     assert "sinad_db = " in printed and "analog_uw" not in printed
+
+
+# runs that stop at the isolbox
+
+class FakeNgspice:
+    """Stands in for ngspice: stops at the given times in turn, then runs through."""
+
+    def __init__(self, stops):
+        self.stops = list(stops)
+        self.decks = []
+
+    def __call__(self, command, cwd, **options):
+        self.decks.append((Path(cwd) / command[-1]).read_text())
+        if self.stops:
+            stop = self.stops.pop(0)
+            log = (f"doAnalyses: TRAN:  Timestep too small; time = {stop:.5e}, timestep = 1.25e-20: trouble with d.xiso0\n"
+                   "tran simulation(s) aborted\n")
+            return conversion.subprocess.CompletedProcess(command, 1, log, "")
+        return conversion.subprocess.CompletedProcess(command, 0, "decision 000000000000 at 969.392 ns\n", "")
+
+
+def grid_times(deck):
+    line = next(line for line in deck.splitlines() if line.startswith("vgrid "))
+    values = line.split("pwl(")[1].rstrip(")").split()
+    return np.array([float(value) for value in values[0::2]])
+
+
+def test_a_stopped_run_is_run_again_with_time_points_before_the_stop(monkeypatch, tmp_path):
+    fake = FakeNgspice([1.69027e-6])
+    monkeypatch.setattr(conversion.subprocess, "run", fake)
+    deck = "title\nv1 a 0 1\n.control\ntran 10n 4u\n.endc\n.end\n"
+    log = conversion.simulate(tmp_path, "run", deck)
+    assert "decision" in log
+    assert len(fake.decks) == 2 and "vgrid" not in fake.decks[0]
+    times = grid_times(fake.decks[1])
+    assert np.all(np.diff(times) > 0)
+    inside = times[(times > 1.6877e-6) & (times < 1.6908e-6)]
+    assert np.diff(inside).max() == pytest.approx(20e-12, rel=1e-3)
+    assert fake.decks[1].index("vgrid") < fake.decks[1].index(".control")
+    assert (tmp_path / "run.stop1.log").exists()
+
+
+def test_overlapping_stops_share_one_window_and_late_times_keep_their_grid():
+    times = grid_times("\n".join(conversion.time_grid([12.5e-6, 12.501e-6, 3e-6])))
+    assert np.all(np.diff(times) > 0)
+    late = times[times > 12e-6]
+    assert np.diff(late).max() == pytest.approx(20e-12, rel=1e-3)
+    assert late[0] == pytest.approx(12.5e-6 - 2.5e-9)
+
+
+def test_a_run_that_keeps_stopping_fails(monkeypatch, tmp_path):
+    fake = FakeNgspice([1e-6, 2e-6, 3e-6, 4e-6])
+    monkeypatch.setattr(conversion.subprocess, "run", fake)
+    with pytest.raises(conversion.RunError, match="after 3 runs with forced time points"):
+        conversion.simulate(tmp_path, "run", "title\n.control\ntran 10n 5u\n.endc\n.end\n")
+    assert len(fake.decks) == 4
+
+
+def test_another_failure_is_not_run_again(monkeypatch, tmp_path):
+    def failing(command, cwd, **options):
+        return conversion.subprocess.CompletedProcess(command, 1, "Error: unknown subckt: missing_cell\n", "")
+
+    monkeypatch.setattr(conversion.subprocess, "run", failing)
+    with pytest.raises(conversion.RunError, match="unknown subckt"):
+        conversion.simulate(tmp_path, "run", "title\n.control\ntran 10n 5u\n.endc\n.end\n")

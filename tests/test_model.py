@@ -227,25 +227,25 @@ def test_icarus_gives_the_same_words_as_verilator(tmp_path):
     assert model.read_words((tmp_path / "icarus.txt").read_text()).tolist() == words.tolist()
 
 
-def test_dac_deck_switches_each_conversion_in_its_planned_order(monkeypatch):
+def test_dac_deck_turns_each_switch_on_in_its_planned_order(monkeypatch):
     from benches import model as bench
 
     monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
     monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
     levels = [0.54, -0.9, 0.9]
     text = bench.dac_deck(levels, "top.txt")
-    rises = {}
+    turns_on = {}
     for line in text.splitlines():
         if line.startswith("vsw") and "pwl(" in line:
             name = line.split()[1]
             points = line.split("pwl(")[1].rstrip(")").split()
-            rises[name] = [float(points[index]) for index in range(2, len(points), 8)]
+            turns_on[name] = [float(points[index]) for index in range(2, len(points), 8)]
     for index, level in enumerate(levels):
         start = index * bench.CONVERSION
         for position, decision in enumerate(bench.planned_words(level)[:-1]):
-            name = f"sw{'p' if decision else 'n'}{10 - position}"
-            assert any(abs(rise - (start + (4 + position) * bench.PERIOD + bench.FALLING)) < 1e-12 for rise in rises[name])
-    assert sum(len(times) for times in rises.values()) == 3 * 11
+            name = f"sw{'p' if decision else 'n'}b{10 - position}"
+            assert any(abs(rise - (start + (4 + position) * bench.PERIOD + bench.FALLING)) < 1e-12 for rise in turns_on[name])
+    assert sum(len(times) for times in turns_on.values()) == 3 * 11
 
 
 def test_noise_deck_probes_follow_a_flat_front_end(monkeypatch, tmp_path):

@@ -208,3 +208,10 @@ Both changes together (``alter`` and a 2 ns maximum step) were run beside the de
 Over the nine pairs that ran through, the changed deck took 477.4 CPU s against 588.0 s (19% less) and 239352 Newton iterations against 265771 (10% less). The maximum step gives the fewer iterations, and the nine parses that ``alter`` leaves out give about 6%. The counts in the first table also include seeds 2, 5 and 7, run with each change alone, and seeds 2 and 5 with both. The bench runs only at the typical corner, so the slow and fast corners do not apply to it.
 
 No change to either deck is proposed. On the converter deck nothing tried saves more than the spread, and on the offset deck the 2 ns maximum step led one of the thirteen samples it ran on into the isolbox stop, while ``alter`` alone turned one decision in nine samples. The two together would have saved about a fifth of the offset bench's CPU time.
+
+Switch-word inverters and the DAC decks' step
+---------------------------------------------
+
+The 22 kit buffers (sg13g2_buf_1) between the logic and the DAC drivers were replaced by kit inverters (sg13g2_inv_1), so the sequencer's switch words now leave the logic active low (swp_b, swn_b). The inverters hold half the buffers' transistors. The model bench's ``model_dc0`` deck at the typical corner, cut to its first two conversions, took 92.4 CPU s with the inverters against 119.8 CPU s with the buffers, side by side by hand on 2026-12-21, with the same decisions.
+
+The model's DAC decks hold the comparator in reset, so nothing moves between the switch edges. With a 10 ns maximum step in place of 1 ns, ``model_dac0`` at the typical corner took 34.4 CPU s against 52.1 CPU s, and no held value or step moved by more than 1.4 uV, no time constant by more than 3.6 ps and no drift by more than 0.8 uV.

@@ -10,8 +10,8 @@ module logic_reset_tb;
     logic        compn = 1'b1;
     logic        sample;
     logic        compclk;
-    logic [10:0] swp;
-    logic [10:0] swn;
+    logic [10:0] swp_b;
+    logic [10:0] swn_b;
     logic [9:0]  code;
     logic        code_valid;
     logic        cal_done;
@@ -27,7 +27,7 @@ module logic_reset_tb;
 
     ikabin_logic dut (.*);
 
-    assign outputs = {sample, compclk, swp, swn, code, code_valid, cal_done, cal_error};
+    assign outputs = {sample, compclk, swp_b, swn_b, code, code_valid, cal_done, cal_error};
 
     always #31.25 clk = ~clk;
 
@@ -67,7 +67,7 @@ module logic_reset_tb;
 
         for (int index = 0; index < OUTPUT_BITS; index++)
             if (unknown[index])
-                $display("unknown output bit %0d of {sample, compclk, swp, swn, code, code_valid, cal_done, cal_error}", index);
+                $display("unknown output bit %0d of {sample, compclk, swp_b, swn_b, code, code_valid, cal_done, cal_error}", index);
         $display("codes_seen = %0d", codes);
         $display("output_reads = %0d", reads);
         $display("unknown_outputs = %0d", $countones(unknown));

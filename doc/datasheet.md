@@ -21,7 +21,7 @@ Ikabin is a 10-bit, 1 MS/s differential SAR ADC in IHP SG13G2 with a sub-radix-2
 | clk, rst_n | input | clock and reset from the pads |
 | clk_logic, rst_logic_n | output | buffered clock and reset to the logic |
 | sample, compclk | input | tracking and comparator clock from the sequencer |
-| swp10 to swp0, swn10 to swn0 | input | switch words, 1 takes the capacitor's bottom plate to ground |
+| swpb10 to swpb0, swnb10 to swnb0 | input | switch words, active low, 0 takes the capacitor's bottom plate to ground through a kit inverter and the driver |
 | compp, compn | output | decision held by the NOR latch, compp high when topp was above topn |
 | vdda, vddd, vss | supply | analog blocks, logic boundary cells, ground |
 
@@ -31,7 +31,7 @@ Ikabin is a 10-bit, 1 MS/s differential SAR ADC in IHP SG13G2 with a sub-radix-2
 |---|---|---|
 | clk, rst_n | input | 16 MHz clock, reset active low, released through two registers |
 | compp, compn | input | decision from the NOR latch of ikabin_core |
-| sample, compclk, swp[10:0], swn[10:0] | output | to ikabin_core, as the sequencer's cycle table gives them |
+| sample, compclk, swp_b[10:0], swn_b[10:0] | output | to ikabin_core, as the sequencer's cycle table gives them, switch words active low |
 | code[9:0], code_valid | output | output code of the last conversion, valid for the cycle in which it is first presented |
 | cal_done, cal_error | output | calibration finished, and finished without weights |
 
