@@ -136,7 +136,7 @@ def sine_deck(first, count):
         ".save v(vinp) i(vdda) i(vref)",
         ".control",
         "set num_threads=1",
-        f"tran 10n {stop + 20e-9:.4e}",
+        f"tran 10n {stop + 20e-9:.4e} uic",
         "",
         "* analog blocks and drivers over the kept conversions",
         f"meas tran supply_amps avg i(vdda) from={PERIOD:.4e} to={stop:.4e}",

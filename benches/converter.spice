@@ -3,9 +3,10 @@
 
 .param ripple=0 ripple_freq=5.3meg ripple_delay=0
 
-* supply, reference and inputs come up together from zero in 20 ns, before reset is released,
-* so the operating point is the unpowered circuit; with every source at its level from the start
-* the operating point stalls at the slow corner on the switches' floating latches and isolated wells
+* supply, reference and inputs come up together from zero in 20 ns, before reset is released.
+* every converter deck starts its transient with uic, from the unpowered circuit with every node
+* at zero, because the operating point can stall at the slow corner on the switches' floating
+* latches and isolated wells, even with every source at zero
 vpower power 0 pwl(0 0 20n 1)
 
 * supply through 1 ohm, analog and logic branches apart

@@ -19,7 +19,7 @@ vinn input_n 0 pwl(0 {vcm-level0/2} 1.005u {vcm-level0/2} 1.006u {vcm-level1/2} 
 .save v(vinp) v(vinn)
 .control
 set num_threads=1
-tran 10n 5.99u
+tran 10n 5.99u uic
 echo level 0 $&level0
 echo level 1 $&level1
 echo level 2 $&level2

@@ -146,7 +146,7 @@ def dac_deck(levels, data):
         "set wr_singlescale",
         # steps of up to 10 ns between the edges moved no step or held value by more than 2 uV
         # against 1 ns steps at the typical corner, and cut the run by a third
-        f"tran 1n {stop:.4e} {CONVERSION:.4e} 10n",
+        f"tran 1n {stop:.4e} {CONVERSION:.4e} 10n uic",
         f"wrdata {data} v(xcore.topp) v(xcore.topn)",
         ".endc",
         ".end",

@@ -40,7 +40,7 @@ def deck(title, levels, ripple=0.0, start=0.0):
         ".save v(vinp) v(vinn)",
         ".control",
         "set num_threads=1",
-        f"tran 10n {len(levels) * PERIOD - 10e-9:.4e}",
+        f"tran 10n {len(levels) * PERIOD - 10e-9:.4e} uic",
         ".endc",
         ".end",
     ]) + "\n"

@@ -47,7 +47,7 @@ def test_every_run_continues_the_same_sine(environment):
 def test_runs_cover_the_record_once(environment):
     # run k keeps its conversions 1 to 8, which sample at the record's instants 8k to 8k+7
     texts = [conversion.sine_deck(first, 8) for first in (0, 8, 16, 24)]
-    assert all("tran 10n 9.0200e-06" in text for text in texts)
+    assert all("tran 10n 9.0200e-06 uic" in text for text in texts)
     assert all("avg i(vdda) from=1.0000e-06 to=9.0000e-06" in text for text in texts)
     assert [text.splitlines()[0] for text in texts] == [f"conversion, samples {8 * k} to {8 * k + 7}" for k in range(4)]
 

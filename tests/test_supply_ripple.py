@@ -108,7 +108,7 @@ def test_each_run_is_led_in_by_the_level_before_it(monkeypatch):
     second = decks[1][1]
     assert "vinp input_p 0 pwl(0.0000e+00 0.501500 " in second
     assert "ripple_delay=-3.0000e-06" in second
-    assert "tran 10n 3.9900e-06" in second
+    assert "tran 10n 3.9900e-06 uic" in second
 
 
 def test_ripple_keeps_its_phase_across_runs(monkeypatch):

@@ -74,7 +74,7 @@ The front end holds the kit's isolbox in each switch, for which Magic has no ext
 
 Each time is the wall time of one run during the `.ci/run` of commit 6bf822e on a clean clone, started 2026-12-21 11:01 UTC on the 8-core machine with nothing else running (the model bench's run at the fast corner stopped early). The command benches run up to four single-threaded ngspice side by side, and `make test` runs pytest, the stress bench, the LVS stand-in and both configurations side by side, so up to about twenty ngspice share the eight cores. The sign-off command starts the benches in the order of the rows of the limits file, so model and calibration_sets start after the offset runs, about 24 minutes into the run, and the faults after every bench. The whole `.ci/run` took 35.6 minutes (41.7 minutes for c09aa5b, whose oversized-capacitor fault reran the model bench).
 
-The whole-converter benches share `benches/converter.spice`: inputs from 50 ohm, the reference from an ideal 1.0 V behind 10 ohm into 20 pF of on-chip decoupling, the supply through 1 ohm with separate branches for the analog blocks (vdda) and the logic boundary cells (vddd), and a 16 MHz clock with 1 ns edges from 50 ohm into a kit buffer. Supply, reference and inputs come up from zero in 20 ns before reset is released, so the operating point is that of the unpowered circuit. The sequencer runs in Icarus through d_cosim, and each of its outputs reaches the analog side through an XSPICE bridge with 0.2 ns edges and then a kit standard cell. The co-simulation wrapper prints each decision word, which the post scripts read.
+The whole-converter benches share `benches/converter.spice`: inputs from 50 ohm, the reference from an ideal 1.0 V behind 10 ohm into 20 pF of on-chip decoupling, the supply through 1 ohm with separate branches for the analog blocks (vdda) and the logic boundary cells (vddd), and a 16 MHz clock with 1 ns edges from 50 ohm into a kit buffer. Supply, reference and inputs come up from zero in 20 ns before reset is released, and every transient starts with `uic` from the unpowered circuit, every node at zero. The sequencer runs in Icarus through d_cosim, and each of its outputs reaches the analog side through an XSPICE bridge with 0.2 ns edges and then a kit standard cell. The co-simulation wrapper prints each decision word, which the post scripts read.
 
 The project's own checks, run by `make test` beside `signoff run`:
 
