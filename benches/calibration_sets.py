@@ -16,8 +16,12 @@ SINE_CYCLES = model_bench.SINE_CYCLES
 
 
 def true_weights(parameters):
-    """Weights of the set's own steps in Q10.6: wk from both halves' steps of ck, w0 = w1 / 2."""
-    steps = parameters.step.mean(axis=1).sum(axis=0)
+    """Weights of the set's own steps in Q10.6, w0 = w1 / 2.
+
+    wk is the differential change when ck switches: its own half's step and the drift of the
+    other half, which rises as the switching half falls, from both halves and over the levels.
+    """
+    steps = (parameters.step + parameters.drift[::-1]).mean(axis=1).sum(axis=0)
     raw = np.array([steps[0] / 2, *steps])
     return raw * (1023 << 6) / raw.sum()
 

@@ -1,3 +1,4 @@
+import dataclasses
 import math
 
 import numpy as np
@@ -22,6 +23,19 @@ def test_true_weights_follow_a_larger_capacitor():
     design = measure.design_weights() * 64
     assert weights[11] > design[11] * 1.02
     assert weights[:11] == pytest.approx(design[:11] * weights[:11].sum() / design[:11].sum(), rel=1e-9)
+
+
+def test_true_weights_count_the_other_half_drift():
+    parameters = model.nominal_parameters()
+    unit = parameters.step[0, 0, 0]
+    drift = parameters.drift.copy()
+    drift[1, :, 0] = 0.5 * unit
+    weights = calibration_sets.true_weights(dataclasses.replace(parameters, drift=drift))
+    design = measure.design_weights() * 64
+    raw = np.array([1, 2, 4, 6, 12, 24, 44, 82, 154, 286, 534, 992], dtype=float)
+    raw[1] += 0.5
+    raw[0] = raw[1] / 2
+    assert weights == pytest.approx(raw * design.sum() / raw.sum(), rel=1e-9)
 
 
 def test_real_codes_round_as_the_logic():
