@@ -16,7 +16,7 @@ One conversion takes 16 cycles of the 16 MHz clock. The top plates track the inp
 
 ## Results
 
-Corners are typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -40 C, passives wcs) and fast (ff, 1.32 V, 85 C, passives bcs). Every figure in this table comes from the `.ci/run` of commit 96b7338 on a clean clone, started 2026-12-21 12:56 UTC, except calibration_sets and uncalibrated_enob. Those come from `signoff sim signoff/ikabin.toml calibration_sets --corner CORNER`, one corner a run, on commit c9f7596 (started 13:44 UTC), which counts the other half's drift in the true weights. The transistor rows are simulated on the extracted front end (the project's own extraction of the drawn front end, with the DAC, drivers and logic boundary from their schematics), with codes reconstructed from the design weights, before calibration. The model rows come from the real-number model, whose parameters the same command measures on that extracted front end at the same corner. The logic rows come from RTL simulation.
+Corners are typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -40 C, passives wcs) and fast (ff, 1.32 V, 85 C, passives bcs). Every figure in this table comes from the `.ci/run` of commit 0e114d8 on a clean clone, started 2026-12-21 13:49 UTC. calibration_sets counts the other half's drift in the true weights from commit c9f7596 on. The transistor rows are simulated on the extracted front end (the project's own extraction of the drawn front end, with the DAC, drivers and logic boundary from their schematics), with codes reconstructed from the design weights, before calibration. The model rows come from the real-number model, whose parameters the same command measures on that extracted front end at the same corner. The logic rows come from RTL simulation.
 
 | Row | Figure | Limit | typical | slow | fast |
 |---|---|---|---|---|---|
@@ -61,18 +61,18 @@ The front end holds the kit's isolbox in each switch, for which Magic has no ext
 
 | Bench | Form | Rows | Wall time a run |
 |---|---|---|---|
-| supply_ripple | command: a staircase of seven levels 0.5 LSB apart as two runs side by side, then six quiet and six rippled conversions as four runs | supply_ripple | 17.8 to 18.0 min |
-| conversion | command: 32 conversions as four runs of eight side by side, each led in by one conversion | conversion, analog_power | 17.9 min |
-| model | command: the block decks (two DAC runs, threshold searches and noise at 0.03 and 0.5 V), the six DC inputs on transistors as two runs, the same through the model, one calibration and a 4096-sample sine | model_agreement, model_sndr | 7.9 to 8.0 min |
-| calibration_sets | command: the same block decks, then 20 capacitor sets through the model, each calibrated once | calibration_sets, uncalibrated_enob | 6.9 to 7.3 min |
-| dc_linearity | deck and post: six conversions through d_cosim | dc_linearity, full_scale | 10.6 to 11.1 min |
-| comparator_offset | deck: two threshold searches (6 steps after a negative and 3 after a positive decision, to 0.63 mV), one mismatch sample a run | comparator_offset | 1.2 to 3.8 min |
-| comparator_noise | deck: transient for the integration time, bisection on the held clock level, .ac and .noise | comparator_noise | 0.4 to 1.3 min |
-| comparator_delay | deck: 60 ns of tracking, an opposite decision through a DAC bottom plate, then the measured one, both polarities | comparator_delay | 0.7 to 1.0 min |
-| engine_bench | command: 22 model decision streams through the engine in Verilator and through the numpy reference | engine_failures, engine_streams | 3.4 min |
+| supply_ripple | command: a staircase of seven levels 0.5 LSB apart as two runs side by side, then six quiet and six rippled conversions as four runs | supply_ripple | 17.0 to 17.1 min |
+| conversion | command: 32 conversions as four runs of eight side by side, each led in by one conversion | conversion, analog_power | 16.9 min |
+| model | command: the block decks (two DAC runs, threshold searches and noise at 0.03 and 0.5 V), the six DC inputs on transistors as two runs, the same through the model, one calibration and a 4096-sample sine | model_agreement, model_sndr | 6.3 to 6.6 min |
+| calibration_sets | command: the same block decks, then 20 capacitor sets through the model, each calibrated once | calibration_sets, uncalibrated_enob | 5.7 to 6.0 min |
+| dc_linearity | deck and post: six conversions through d_cosim | dc_linearity, full_scale | 10.3 to 10.5 min |
+| comparator_offset | deck: two threshold searches (6 steps after a negative and 3 after a positive decision, to 0.63 mV), one mismatch sample a run | comparator_offset | 0.8 to 3.8 min |
+| comparator_noise | deck: transient for the integration time, bisection on the held clock level, .ac and .noise | comparator_noise | 0.4 to 1.0 min |
+| comparator_delay | deck: 60 ns of tracking, an opposite decision through a DAC bottom plate, then the measured one, both polarities | comparator_delay | 0.8 to 0.9 min |
+| engine_bench | command: 22 model decision streams through the engine in Verilator and through the numpy reference | engine_failures, engine_streams | 3.0 min |
 | engine_reset | command: an Icarus run of ikabin_logic from reset | reset_unknown, reset_checked | under 0.1 min |
 
-Each time is the wall time of one run during the `.ci/run` of commit 96b7338 on a clean clone, started 2026-12-21 12:56 UTC on the 8-core machine with nothing else of the project running. The command benches run up to four single-threaded ngspice side by side, and `make test` runs pytest, the stress bench, the LVS stand-in and both configurations side by side, so up to about twenty ngspice share the eight cores. The sign-off command starts the benches in the order of the rows of the limits file, so model and calibration_sets start after the offset runs, about 24 minutes into the run. The faults follow every bench, and each fault reruns its row two corners at a time. The whole `.ci/run` took 43.6 minutes: 32.4 minutes of benches and 10.6 minutes of faults, in which the model bench under the oversized-capacitor fault stopped twice at the fast corner and ran again with forced time points (see Status).
+Each time is the wall time of one run during the `.ci/run` of commit 0e114d8 on a clean clone, started 2026-12-21 13:49 UTC on the 8-core machine with nothing else of the project running. The command benches run up to four single-threaded ngspice side by side, and `make test` runs pytest, the stress bench, the LVS stand-in and both configurations side by side, so up to about twenty ngspice share the eight cores. The sign-off command starts the benches in the order of the rows of the limits file, so model and calibration_sets start after the offset runs, about 24 minutes into the run. The faults follow every bench, and each fault reruns its row two corners at a time. The whole `.ci/run` took 36.5 minutes: 28.7 minutes of benches and 7.3 minutes of faults, in which the model bench under the oversized-capacitor fault stopped twice at the fast corner (`model_offset1` and `model_dc3`) and ran each again with forced time points (see Status).
 
 The whole-converter benches share `benches/converter.spice`: inputs from 50 ohm, the reference from an ideal 1.0 V behind 10 ohm into 20 pF of on-chip decoupling, the supply through 1 ohm with separate branches for the analog blocks (vdda) and the logic boundary cells (vddd), and a 16 MHz clock with 1 ns edges from 50 ohm into a kit buffer. Supply, reference and inputs come up from zero in 20 ns before reset is released, and every transient starts with `uic` from the unpowered circuit, every node at zero. The sequencer runs in Icarus through d_cosim, and each of its outputs reaches the analog side through an XSPICE bridge with 0.2 ns edges and then a kit standard cell. The co-simulation wrapper prints each decision word, which the post scripts read.
 
@@ -88,7 +88,7 @@ The project's own checks, run by `make test` beside `signoff run`:
 | `tests/test_calibration.py` | the numpy reference of the engine on ideal streams with known weights, each rule of its gap vectors, windows, peaks and ends in both orders, cal_error, and refused streams |
 | `tests/test_calibration_sets.py` | true weights, the logic's rounding and the ENOB of ideal quantizers, and refused records |
 
-Four planted faults stand in the configurations. `tests/faults/layout_input_via.patch` leaves out the via that joins the comparator's positive input route to the gates of M6, and `make lvs` must report a mismatch with it. `tests/faults/comparator_tail_width.patch` narrows the comparator's tail device tenfold in the schematic and the layout script, and comparator_delay at the slow corner must miss its limit on the extracted front end: the layout script draws the narrow device with every route still joined, as the note "Planted comparator fault and the narrow tail device" in doc/notes describes. `tests/faults/cdac_msb_oversize.patch` types the largest DAC capacitor as 596 units instead of 496, which breaks the sub-radix-2 rule at the first decision, and model_sndr must miss its limit: the fault run of the `.ci/run` of 96b7338 gave 23.66 dB at the typical and slow corners and 23.71 dB at the fast corner, with cal_error raised and the design weights kept. `tests/faults/engine_window_short.patch` makes the engine's left windows one code short in the RTL only, and engine_bench must count failures against the numpy reference.
+Four planted faults stand in the configurations. `tests/faults/layout_input_via.patch` leaves out the via that joins the comparator's positive input route to the gates of M6, and `make lvs` must report a mismatch with it. `tests/faults/comparator_tail_width.patch` narrows the comparator's tail device tenfold in the schematic and the layout script, and comparator_delay at the slow corner must miss its limit on the extracted front end: the layout script draws the narrow device with every route still joined, as the note "Planted comparator fault and the narrow tail device" in doc/notes describes. `tests/faults/cdac_msb_oversize.patch` types the largest DAC capacitor as 596 units instead of 496, which breaks the sub-radix-2 rule at the first decision, and model_sndr must miss its limit: the fault run of the `.ci/run` of 0e114d8 gave 23.66 dB at the typical and slow corners and 23.71 dB at the fast corner, with cal_error raised and the design weights kept. `tests/faults/engine_window_short.patch` makes the engine's left windows one code short in the RTL only, and engine_bench must count failures against the numpy reference.
 
 `make logic-flow` runs ikabin_logic through the kit's stock OpenROAD flow (`flow/run.sh`, with the constraints of `flow/ikabin_logic.sdc`) into build/flow, outside CI, as the logic description (doc/logic.rst) and the note on its detailed routing describe.
 
@@ -118,5 +118,5 @@ Built: the four analog leaves, the front end drawn and extracted, the converter 
 
 Open problems that no row of `signoff/pending` can hold, because the rows they touch pass in some runs and not in others:
 
-- Any bench that simulates the whole converter or the comparator can stop with "Timestep too small" at the isolbox of a sampling switch. The stop falls at the onset of the comparator's regeneration, where ngspice's Newton iterates run away and reach the isolbox's p-well diode, whose kit model has a 3 mV breakdown slope. It changes from run to run with the order of the extracted capacitors, which Magic writes differently each time. The trials and what they show are in the note on the isolated-well timestep stop in doc/notes. The project's command benches now run a stopped run again with time points forced every 20 ps over the 2.5 ns before the stop, up to three times (the note on forced time points). In the `.ci/run` of 96b7338 this carried the fast corner of the model bench under the oversized-capacitor fault through two stops. The deck benches that the sign-off command runs itself (dc_linearity and the comparator decks) cannot repeat a run, and the `.ci/run` of b5e2850 lost dc_linearity at the fast corner to the stop.
-- `.ci/run` took 43.6 minutes on eight cores in the `.ci/run` of 96b7338 (35.6 minutes for 6bf822e), over the aim of 30 minutes. It is CPU-bound, with about twenty single-threaded ngspice on the eight cores for most of the run. The kit inverters that replaced the switch-word buffers and the longer step of the model's DAC decks cut a two-conversion deck by 15% and a DAC deck by a third when run by hand, but the wall time of the benches in the run did not fall, and the faults took 10.6 minutes, two corners at a time (the note on converter simulation time).
+- Any bench that simulates the whole converter or the comparator can stop with "Timestep too small" at the isolbox of a sampling switch. The stop falls at the onset of the comparator's regeneration, where ngspice's Newton iterates run away and reach the isolbox's p-well diode, whose kit model has a 3 mV breakdown slope. It changes from run to run with the order of the extracted capacitors, which Magic writes differently each time. The trials and what they show are in the note on the isolated-well timestep stop in doc/notes. The project's command benches now run a stopped run again with time points forced every 20 ps over the 2.5 ns before the stop, up to three times (the note on forced time points). In the `.ci/run` of 96b7338 and in that of 0e114d8 it carried the fast corner of the model bench under the oversized-capacitor fault through two stops. The deck benches that the sign-off command runs itself (dc_linearity and the comparator decks) cannot repeat a run, and the `.ci/run` of b5e2850 lost dc_linearity at the fast corner to the stop.
+- `.ci/run` took 36.5 minutes on eight cores for 0e114d8 (43.6 minutes for 96b7338, 35.6 for 6bf822e), over the aim of 30 minutes. It is CPU-bound, with about twenty single-threaded ngspice on the eight cores for most of the run, so its length follows the simulated work: 25 conversions a corner in supply_ripple, 32 in conversion, the six DC inputs in both dc_linearity and the model bench, the block decks in both the model bench and calibration_sets, and 48 offset samples. The kit inverters that replaced the switch-word buffers and the longer step of the model's DAC decks cut a two-conversion deck by 15% and a DAC deck by a third when run by hand (the note on converter simulation time). The faults rerun their rows two corners at a time, so the oversized-capacitor fault, which reruns the model bench, takes two waves of it.

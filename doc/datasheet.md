@@ -1,6 +1,6 @@
 # Ikabin datasheet
 
-Ikabin is a 10-bit, 1 MS/s differential SAR ADC in IHP SG13G2 with a sub-radix-2 capacitor DAC, monotonic switching and a blind start-up calibration of its weights. This sheet describes the converter core on transistors, its logic (sequencer, calibration engine and reconstruction) and the real-number model that carries the converter through the calibration. The front end (comparator and both sampling switches) is drawn, and every transistor figure below comes from the extracted front end with the DAC, drivers and logic boundary from their schematics, in the `.ci/run` of commit 96b7338 on a clean clone (started 2026-12-21 12:56 UTC), and so do the model rows and the plots, but for the calibration_sets rows and plot. Those come from `signoff sim` runs of calibration_sets at each corner on commit c9f7596 (started 13:44 UTC), which counts the other half's drift in the true weights. Model figures come from the real-number model with its parameters measured by block decks on that extracted front end at the same corner, and logic figures from RTL simulation.
+Ikabin is a 10-bit, 1 MS/s differential SAR ADC in IHP SG13G2 with a sub-radix-2 capacitor DAC, monotonic switching and a blind start-up calibration of its weights. This sheet describes the converter core on transistors, its logic (sequencer, calibration engine and reconstruction) and the real-number model that carries the converter through the calibration. The front end (comparator and both sampling switches) is drawn, and every transistor figure below comes from the extracted front end with the DAC, drivers and logic boundary from their schematics, in the `.ci/run` of commit 0e114d8 on a clean clone (started 2026-12-21 13:49 UTC), and so do the model rows and the plots. Model figures come from the real-number model with its parameters measured by block decks on that extracted front end at the same corner, and logic figures from RTL simulation.
 
 ## Operating conditions
 
@@ -60,7 +60,7 @@ After reset the engine watches three phases of 65536 conversions and then solves
 | Sampling switch Ron | vin 0 to 1.0 V, ff, 85 C at 1.32 V and at 1.08 V | 248 | | 343 | 500 ohm | `make stress`, schematic (b) |
 | Front-end area and wiring | drawn front end | | 7537 um2, 606.9 fF | | | `signoff run signoff/frontend.toml`, extracted |
 
-The typical column gives the typical corner (for the comparator noise at 0 V common mode). The model's SNDR is 59.68 dB at typical, 59.53 dB at slow and 57.82 dB at fast. The row marked (b) comes from `make stress` in the same `.ci/run` of 96b7338, which holds only the two fast corners. The logic has not been routed: its flow stops in detailed routing (doc/notes on the detailed routing of ikabin_logic), so no slack or area of the logic is given.
+The typical column gives the typical corner (for the comparator noise at 0 V common mode). The model's SNDR is 59.68 dB at typical, 59.53 dB at slow and 57.82 dB at fast. The row marked (b) comes from `make stress` in the same `.ci/run`, which holds only the two fast corners. The logic has not been routed: its flow stops in detailed routing (doc/notes on the detailed routing of ikabin_logic), so no slack or area of the logic is given.
 
 ## Curves
 
@@ -76,4 +76,4 @@ The typical column gives the typical corner (for the comparator noise at 0 V com
 
 ![The drawn front end: switch xswitchp, the comparator on the axis and switch xswitchn, mirrored](frontend_layout.png)
 
-The plots are written by `doc/plots.py` from the logs of the runs named above, and the layout by `doc/layout_plot.py` from build/layout/frontend.gds, both by `make plots`.
+The plots are written by `doc/plots.py` from the logs of the sign-off run named above, and the layout by `doc/layout_plot.py` from build/layout/frontend.gds, both by `make plots`.
