@@ -120,8 +120,8 @@ The first cut on the schematic was read as a design review (the netlists, the SP
    * - F4
      - serious
      - The ripple staircase stopped at the slow corner with "timestep too small" at the isolbox junction, and Magic has no extraction rule for the isolbox.
-     - The project's own extracted netlist (layout/extract.py, Magic's capacitance extraction with each drawn isolbox added), matched to the schematic by the extraction check. No device gives the well the defined conductance of 1 GOhm that helped in runs by hand, so the operating point is reached from an unpowered circuit instead (the converter benches power up from zero). Later trials on decks that stop every time put the stop at the onset of the comparator's regeneration, with the well held by m31, and found no circuit change that cures it (note on the isolated-well timestep stop). The sign-off LVS cannot read an isolbox, and the kit's KLayout deck (``make lvs``) stands in.
-     - ``supply_ripple`` at the slow corner, ``signoff/frontend.toml``, ``make lvs``. Not closed: any whole-converter bench can still stop at the isolbox in some runs (note on the trials on one failing deck).
+     - The project's own extracted netlist (layout/extract.py, Magic's capacitance extraction with each drawn isolbox added), matched to the schematic by the extraction check. No device gives the well the defined conductance of 1 GOhm that helped in runs by hand, so every converter transient starts from the unpowered circuit instead (the converter benches power up from zero, and since the switch-word inverters they skip the operating point with ``uic``). Later trials on decks that stop every time put the stop at the onset of the comparator's regeneration, with the well held by m31, and found no circuit change that cures it (note on the isolated-well timestep stop). The sign-off LVS cannot read an isolbox, and the kit's KLayout deck (``make lvs``) stands in.
+     - ``supply_ripple`` at the slow corner, ``signoff/frontend.toml``, ``make lvs``, and the tests of the repeated runs in tests/test_conversion.py. Not closed: the project's command benches run a stopped run again with time points forced around the stop (note on forced time points), but the deck benches that the sign-off command runs can still stop at the isolbox in some runs (note on the trials on one failing deck).
    * - F5
      - serious
      - The held step grows with the input and hold leakage at 85 C moves the outer codes, and a model built from DAC steps carries neither.
