@@ -86,14 +86,14 @@ The SDC (``flow/ikabin_logic.sdc``) is read by the flow and, with the clock tree
      - false path
      - retimed by reset_sync
 
-The decision path runs from compclk through the comparator and the NOR latch back to the sequencer's falling-edge registers (design review C1). The comparator resets on the falling edge that registers its decision, and the latch holds the decision through that reset, so compp and compn change only after compclk rises. Their input delay is therefore counted from the arrival of the rising edge at the compclk port (a ``-reference_pin`` once the tree is built). The 12 ns maximum leaves the 19 ns margin of the Budgets section before the falling edge, and it also covers the boundary buffer in front of the comparator and the latch behind it, which have no budget of their own. The minimum is zero because no decision can start before its clock.
+The decision path runs from compclk through the comparator and the NOR latch back to the sequencer's falling-edge registers (design review C1). The comparator resets on the falling edge that registers its decision, and the latch holds the decision through that reset, so compp and compn change only after compclk rises. Their input delay is therefore counted from the rising edge of the generated clock compclk at its port, so the clock tree and the gate up to the port are inside it. A ``-reference_pin`` at the compclk port, which the constraints used before, left these paths untimed in the flow's OpenSTA (``report_checks -from`` the two ports found no path). The 12 ns maximum leaves the 19 ns margin of the Budgets section before the falling edge, and it also covers the boundary buffer in front of the comparator and the latch behind it, which have no budget of their own. The minimum is zero because no decision can start before its clock.
 
 The switch outputs must reach the driver within 2.25 ns of the falling edge, so that the DAC keeps its 29 ns of settling before the next rising edge. The constraint holds the logic's share of that time, from the edge at the clk port to the output port. The buffers and drivers outside come on top of it.
 
 Flow
 ----
 
-``flow/run.sh WORK`` takes ikabin_logic through the kit's stock OpenROAD flow (``$FLOW_HOME``, platform ihp-sg13g2) with its work folders under WORK, and then times the routed block with ``flow/report.tcl``. ``make logic-flow`` runs it into ``build/flow``. The flow runs on two threads, synthesises with the slang reader and times both of the kit's Liberty corners in one session (slow: 1.08 V, 125 C and fast: 1.32 V, -40 C). The settings that depart from the platform's defaults are these:
+``flow/run.sh WORK`` takes ikabin_logic through the kit's stock OpenROAD flow (``$FLOW_HOME``, platform ihp-sg13g2) with its work folders under WORK, and then times the routed block with ``flow/report.tcl``. ``make logic-flow`` runs it into ``build/flow``. The flow runs on every core of the machine, synthesises with the slang reader and times both of the kit's Liberty corners in one session (slow: 1.08 V, 125 C and fast: 1.32 V, -40 C). The settings that depart from the platform's defaults are these:
 
 .. list-table::
    :header-rows: 1
@@ -123,8 +123,8 @@ Flow
      - 1, ``flow/post_cts.tcl``
      - the SDC is read again once the tree is built, and timing is repaired after that
    * - HOLD_SLACK_MARGIN
-     - 0.15 ns
-     - the session with both corners mixes the latency of the gated clock
+     - 0.1 ns
+     - the session with both corners mixes the latency of the gated clock, and a margin of 0.15 ns brought in about 2,600 hold buffers
    * - FILL_CELLS
      - sg13g2_fill_1, sg13g2_fill_2
      - no decap cells, because the fillers go in after detailed routing

@@ -17,20 +17,15 @@ set_driving_cell -lib_cell sg13g2_nor2_1 -pin Y [get_ports {compp compn}]
 set_driving_cell -lib_cell sg13g2_buf_1 -pin X [get_ports rst_n]
 set_load 0.01 [all_outputs]
 
-# clock arrival at the compclk port once the tree is built, else the ideal edge
-if {[info exists ::clock_tree_built] && $::clock_tree_built} {
-    set compclk_reference [list -reference_pin [get_ports compclk]]
-} else {
-    set compclk_reference {}
-}
-
 # decision path from compclk through the comparator and the nor latch (design review C1).
-# The maximum is the comparator's 10 ns decision of the specification plus the whole 2 ns
-# of the clock-edge-to-comparator-clock budget, which also covers the boundary buffer and
-# the latch. The latch holds the decision while the comparator resets on the falling edge,
-# so compp and compn change only after compclk rises, and the minimum is zero.
-set_input_delay -clock clk {*}$compclk_reference -max 12.0 [get_ports {compp compn}]
-set_input_delay -clock clk {*}$compclk_reference -min 0.0 [get_ports {compp compn}]
+# The delay counts from the compclk clock at its port, so the tree and gate up to the port
+# are inside it. The maximum is the comparator's 10 ns decision of the specification plus
+# the whole 2 ns of the clock-edge-to-comparator-clock budget, which also covers the boundary
+# buffer and the latch. The latch holds the decision while the comparator resets on the
+# falling edge, so compp and compn change only after compclk rises, and the minimum is zero.
+# A -reference_pin at the compclk port left these paths untimed in this OpenSTA.
+set_input_delay -clock compclk -max 12.0 [get_ports {compp compn}]
+set_input_delay -clock compclk -min 0.0 [get_ports {compp compn}]
 
 # rst_n comes from the chip without a clock, and reset_sync retimes its release,
 # so no path from the port is timed

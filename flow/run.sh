@@ -10,7 +10,7 @@ shift
 # the flow writes into its working folder, so it runs from the work folder and never from FLOW_HOME
 mkdir -p "$work"
 cd "$work"
-make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" NUM_CORES=2 "$@" finish
+make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" NUM_CORES="$(nproc)" "$@" finish
 
 results=$work/results/ihp-sg13g2/ikabin_logic/base
 for corner in slow fast; do
