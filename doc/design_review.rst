@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the specification, the locked limits and the plan, and a second reading of the plan added three cases (C1 to C3). C1 to C3 were worked through by hand against the plan and the cycle table. C2 and C3 are now run in the engine bench and the engine's tests, and C1 has its constraint in the flow, which has not yet routed the logic. Each row gives the failing case, its severity, the fix, and the test or run that covers it.
+The plan was reviewed before design work by reviewers who had only the specification, the locked limits and the plan, and a second reading of the plan added three cases (C1 to C3). C1 to C3 were worked through by hand against the plan and the cycle table. C2 and C3 are now run in the engine bench and the engine's tests, and C1 has its constraint in the flow, which times it on the routed logic. Each row gives the failing case, its severity, the fix, and the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -76,7 +76,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - serious
      - The comparator resets on the falling edge that registers its decision. Behind a clock tree of about 0.8 ns and a 0.5 ns reset at the fast corner, every 1 is read as 0, and RTL co-simulation has no tree to show it.
      - A NOR latch of kit cells in ikabin_core holds the decision through reset, so the register reads a level that stays until the next evaluation. The flow must still bound the compp and compn paths from compclk.
-     - Every converter bench simulates the latch. ``flow/ikabin_logic.sdc`` bounds compp and compn at 0 to 12 ns from the clock at the compclk port, but no routed design has been timed with it (``signoff/pending``).
+     - Every converter bench simulates the latch. ``flow/ikabin_logic.sdc`` bounds compp and compn at 0 to 12 ns from the generated clock compclk at its port. ``make logic-flow`` on 665d81d, by hand, timed the routed logic with it: 17.07 ns of setup slack at the slow corner and 18.23 ns at the fast one. The reference pin that the constraint used before had left these paths untimed.
    * - C2
      - serious
      - For k = 7 the nearest left and right gap vectors come from different upper bits (at -9 and +9 units), so the counts between them hold 18 extra units and w7 is off by about 8.6 LSB.

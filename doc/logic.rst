@@ -163,24 +163,36 @@ The 64 conversions end long before cal_done, which comes after about 197 ms. A r
 Status
 ------
 
-No run of the flow has yet finished its detailed routing. The one run of ``logic_flow`` through ``signoff sim`` (started 2026-12-21 08:31 UTC, two threads, on a machine shared with other simulations) ran into the bench's time-out of 55 minutes in the fourth pass of detailed routing, and the bench failed. It gave these figures on the way:
+``make logic-flow`` on commit 665d81d (started 2026-12-21 14:58 UTC, eight threads, with nothing else running) routed ikabin_logic with no violation in 29.5 minutes of wall time. The logic_flow bench is not part of the sign-off run, because the flow alone takes about as long as the whole ``.ci/run`` and would run behind every converter bench. Its figures, from ``build/flow/report_slow.log`` and ``report_fast.log`` of that run, are these:
 
 .. list-table::
    :header-rows: 1
 
-   * - Step
-     - Figure
-   * - synthesis
-     - 15,859 cells, of which 2,859 registers and one latch
-   * - synthesis to the end of the clock tree
-     - 4.5 minutes
-   * - repair after the tree
-     - no setup violation, 2,578 hold buffers for the 0.15 ns margin
-   * - global routing, including 5.6 minutes of pin access
-     - 7.2 minutes, worst setup slack 0.076 ns (swp[9], the port's name before the switch words became active low) with global-route parasitics, both corners in one session
-   * - detailed routing, passes 0, 1 and 2
-     - 5751, 2025 and 1721 violations (Metal2 spacing and shorts), 13.6, 10.5 and about 8 minutes
-   * - detailed routing, pass 3
-     - 1259 violations at half of the pass, when the time-out ended the run
+   * - Figure
+     - Slow corner
+     - Fast corner
+   * - worst setup slack
+     - 0.238 ns (swp_b[5])
+     - 1.265 ns
+   * - worst hold slack
+     - 0.295 ns
+     - 0.079 ns
+   * - setup slack of the decision path from compp and compn
+     - 17.066 ns
+     - 18.233 ns
+   * - arrival of compclk at its port
+     - 0.99 ns
+     - 0.44 ns
+   * - slew and capacitance violations
+     - 0
+     - 0
+   * - fanout violations
+     - 1 (place3620, a buffer of the placement's repair, drives 10 pins against the limit of 8)
+     - 1 (the same)
+   * - detailed-routing and antenna violations
+     - 0
+     - 0
 
-The flow therefore takes far longer than the 10 minutes that the architecture's Verification section plans for it, and the rows flow_setup_slack, flow_hold_slack and flow_violations have no figure. The hold margin of 0.15 ns is the likely cause of most of the hold buffers: a trial by hand at 55% utilization, with a margin of 0.1 ns and the reset synchroniser on clk, inserted 19.
+Synthesis gives 15,947 cells, 262,644 um2 of cell area, and the routed block holds 307,759 um2 of cells and buffers at 53% of its core. Detailed routing took 10.6 minutes for its first five passes (5145, 2014, 1757, 37 and 0 violations), and the rest of its 17 minutes went to the antenna repair and its short reroutes. The earlier attempts, which ran on two or three threads and did not finish, are in the note on detailed routing of ikabin_logic.
+
+The fanout violation is open. It sits on a net that the flow's own repair built, and neither the flow nor the report script changes it.

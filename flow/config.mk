@@ -33,7 +33,7 @@ export POST_CTS_TCL = $(DESIGN_DIR)/post_cts.tcl
 
 # the flow times both corners in one session, where the gated clock's latency mixes them,
 # so hold is repaired with a margin; the report then times each corner alone. A margin of
-# 0.15 ns brought in about 2,600 hold buffers, 0.1 ns a few dozen
+# 0.15 ns brought in about 2,600 hold buffers, 0.1 ns about 30
 export HOLD_SLACK_MARGIN = 0.1
 
 # no decap cells, because the fillers go in after detailed routing

@@ -26,5 +26,10 @@ ikabin_logic goes through the kit's stock OpenROAD flow by ``flow/run.sh`` (``ma
      - 47
      - 4988, 1823
      - stopped by hand after 30 minutes, at the start of pass 2
+   * - by hand, eight threads (``make logic-flow`` on 665d81d and on the commit before it)
+     - 45% utilisation, placement density 0.6, hold margin 0.1 ns
+     - 30
+     - 5145, 2014, 1757, 37, then 0 in pass 4
+     - routed with no violation, the whole flow in 29.5 minutes
 
-A hold margin of 0.1 ns instead of 0.15 ns removed almost every hold buffer, and a lower utilisation did not change the router's start. The logic flow is therefore not run in CI, and its three rows stand in ``signoff/pending`` without figures. A smaller engine (the window counters shared over fewer registers, or fewer of them) and a look at the Metal2 violations on the kit's cells are the next steps. Neither was tried.
+A hold margin of 0.1 ns instead of 0.15 ns removed almost every hold buffer. The router itself was not the obstacle: on eight threads each pass takes 1.4 to 3.8 minutes instead of 8 to 14, and the violations fall from 5145 to none in five passes. The earlier runs only ran out of time. The flow now runs on every core, and with a hold margin of 0.1 ns. The figures of the routed block are in the logic description, under Status. At 29.5 minutes the flow is still too long for the sign-off run, so logic_flow stays out of CI and its three rows stand in ``signoff/pending`` with the figures of that run.

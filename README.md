@@ -1,6 +1,6 @@
 # Ikabin
 
-Ikabin is a self-calibrating 10-bit, 1 MS/s successive-approximation ADC in IHP SG13G2 for the readout channel of a sensor chip. It runs from the 1.2 V digital supply (1.08 to 1.32 V, -40 to 85 C), takes a 1.0 V reference and converts a 2.0 Vpp differential input. A sub-radix-2 capacitor DAC (radix 1.86, eleven capacitors and twelve decisions a side) with monotonic switching gives every decision redundancy, and a blind partial-histogram calibration at start-up finds the DAC weights from whatever input arrives. This release holds the whole converter on transistors with its sequencer, the front end (comparator and both sampling switches) drawn in Magic, extracted and simulated in every converter bench, the start-up calibration engine with its numpy reference, the logic top ikabin_logic, and a real-number model whose parameters come from block decks at each corner. The logic has not been routed, and the calibration misses its limit at the slow and fast corners (see Status).
+Ikabin is a self-calibrating 10-bit, 1 MS/s successive-approximation ADC in IHP SG13G2 for the readout channel of a sensor chip. It runs from the 1.2 V digital supply (1.08 to 1.32 V, -40 to 85 C), takes a 1.0 V reference and converts a 2.0 Vpp differential input. A sub-radix-2 capacitor DAC (radix 1.86, eleven capacitors and twelve decisions a side) with monotonic switching gives every decision redundancy, and a blind partial-histogram calibration at start-up finds the DAC weights from whatever input arrives. This release holds the whole converter on transistors with its sequencer, the front end (comparator and both sampling switches) drawn in Magic, extracted and simulated in every converter bench, the start-up calibration engine with its numpy reference, the logic top ikabin_logic, and a real-number model whose parameters come from block decks at each corner. The logic is routed by the kit's OpenROAD flow outside CI, and the calibration misses its limit at the slow and fast corners (see Status).
 
 ```
  vinp ─[bootswitch]─┬─ topp ─[cdac p]─ botp[10:0] ─[dacdriver p]─ swp_b[10:0]┐
@@ -35,8 +35,11 @@ Corners are typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -40 C, passives wcs) an
 | uncalibrated_enob | model, worst uncalibrated ENOB of the same sets | printed | 8.543 | 8.547 | 8.537 |
 | engine_failures, engine_streams | engine against its numpy reference, bit for bit | 0, 20 min | 0 of 22 | | |
 | reset_unknown, reset_checked | unknown output bits of ikabin_logic after reset | 0, 1 min | 0 of 37 | | |
+| flow_setup_slack | routed logic, worst setup slack, by hand (b) | 0 ns min | | 0.238 | 1.265 |
+| flow_hold_slack | routed logic, worst hold slack, by hand (b) | 0 ns min | | 0.295 | 0.079 |
+| flow_violations | routed logic, detailed-routing and antenna violations, by hand (b) | 0 | 0 | | |
 
-Empty cells are corners that the specification does not ask for. The front end alone (`signoff/frontend.toml`) gives 216.7 uV of comparator noise at worst, 7537 um2 of area and 606.9 fF of wiring capacitance. The figures on the schematic front end beside these, and the run that made each, are in the front-end description (doc/frontend.rst). The rows of the logic flow have no figure (see Status).
+Empty cells are corners that the specification does not ask for. The front end alone (`signoff/frontend.toml`) gives 216.7 uV of comparator noise at worst, 7537 um2 of area and 606.9 fF of wiring capacitance. The figures on the schematic front end beside these, and the run that made each, are in the front-end description (doc/frontend.rst). The rows marked (b) come from `make logic-flow` on commit 665d81d, run by hand (started 2026-12-21 14:58 UTC), whose flow times the routed logic at the kit's slow and fast Liberty corners. They are not in the sign-off run (see Status).
 
 ## Set-up
 
@@ -113,7 +116,7 @@ Four planted faults stand in the configurations. `tests/faults/layout_input_via.
 Built: the four analog leaves, the front end drawn and extracted, the converter core, the sequencer, the start-up calibration engine and its numpy reference, ikabin_logic with its reset test, the real-number model with its block decks, the benches of every row, the crossings, and the four planted faults. `signoff/pending` holds what is not met, each with its figure and reason:
 
 - calibration_sets misses its limit at the slow and fast corners (0.333 and 0.606 bits against 0.25, with the other half's drift counted in the true weights). The comparator's threshold there moves with the previous decision (0.20 and 0.42 mV at 0.03 V common mode), so the histogram's bins alternate wide and narrow and the engine's peak level reads high. Over twenty engine variants are recorded in the note on calibration and the comparator's memory in doc/notes. Two met 0.25 bit at all three corners in the numpy reference, with 0.001 and 0.013 bit to spare at the fast corner, which is no margin, so the engine was left as built. model_sndr itself is met at every corner, and its stretch row of 58 dB is missed at the fast corner (57.82 dB).
-- The logic flow (`make logic-flow`) reaches global routing with positive setup slack, but its detailed routing did not finish within an hour in three attempts (the note on detailed routing of ikabin_logic), so logic_flow is not a bench of the sign-off run and its three rows have no figure.
+- The logic flow (`make logic-flow`) routes ikabin_logic with no routing or antenna violation and positive slack at both corners, but it takes 29.5 minutes on eight idle cores, as long as the whole sign-off run, so logic_flow is not a bench of it and its three rows stand in `signoff/pending` with the figures of the run by hand. That run also reports one fanout violation, a repair buffer of the flow that drives 10 pins against the Liberty limit of 8 (the logic description, doc/logic.rst).
 - The front end's LVS in the sign-off command, whose reader has no device for the kit's isolbox; `make lvs` stands in.
 
 Open problems that no row of `signoff/pending` can hold, because the rows they touch pass in some runs and not in others:

@@ -60,7 +60,7 @@ After reset the engine watches three phases of 65536 conversions and then solves
 | Sampling switch Ron | vin 0 to 1.0 V, ff, 85 C at 1.32 V and at 1.08 V | 248 | | 343 | 500 ohm | `make stress`, schematic (b) |
 | Front-end area and wiring | drawn front end | | 7537 um2, 606.9 fF | | | `signoff run signoff/frontend.toml`, extracted |
 
-The typical column gives the typical corner (for the comparator noise at 0 V common mode). The model's SNDR is 59.68 dB at typical, 59.53 dB at slow and 57.82 dB at fast. The row marked (b) comes from `make stress` in the same `.ci/run`, which holds only the two fast corners. The logic has not been routed: its flow stops in detailed routing (doc/notes on the detailed routing of ikabin_logic), so no slack or area of the logic is given.
+The typical column gives the typical corner (for the comparator noise at 0 V common mode). The model's SNDR is 59.68 dB at typical, 59.53 dB at slow and 57.82 dB at fast. The row marked (b) comes from `make stress` in the same `.ci/run`, which holds only the two fast corners. The logic was routed by `make logic-flow` on commit 665d81d, by hand and outside the sign-off run (started 2026-12-21 14:58 UTC): 15,947 cells and 307,759 um2 of placed cells at 53% of the core, worst setup slack 0.238 ns (slow) and hold slack 0.079 ns (fast), and no routing or antenna violation. One fanout violation of a repair buffer (10 pins against 8) is open (doc/logic.rst).
 
 ## Curves
 
