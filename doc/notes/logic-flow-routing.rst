@@ -26,7 +26,7 @@ ikabin_logic goes through the kit's stock OpenROAD flow by ``flow/run.sh`` (``ma
      - 47
      - 4988, 1823
      - stopped by hand after 30 minutes, at the start of pass 2
-   * - by hand, eight threads (``make logic-flow`` on 665d81d and on the commit before it)
+   * - by hand, eight threads (``make logic-flow`` on 665d81d, and ``flow/run.sh`` on 0e114d8 with the same settings on its command line)
      - 45% utilisation, placement density 0.6, hold margin 0.1 ns
      - 30
      - 5145, 2014, 1757, 37, then 0 in pass 4
