@@ -122,4 +122,4 @@ Built: the four analog leaves, the front end drawn and extracted, the converter 
 Open problems that no row of `signoff/pending` can hold, because the rows they touch pass in some runs and not in others:
 
 - Any bench that simulates the whole converter or the comparator can stop with "Timestep too small" at the isolbox of a sampling switch. The stop falls at the onset of the comparator's regeneration, where ngspice's Newton iterates run away and reach the isolbox's p-well diode, whose kit model has a 3 mV breakdown slope. It changes from run to run with the order of the extracted capacitors, which Magic writes differently each time. The trials and what they show are in the note on the isolated-well timestep stop in doc/notes. The project's command benches now run a stopped run again with time points forced every 20 ps over the 2.5 ns before the stop, up to three times (the note on forced time points). In the `.ci/run` of 96b7338 and in that of 0e114d8 it carried the fast corner of the model bench under the oversized-capacitor fault through two stops. The deck benches that the sign-off command runs itself (dc_linearity and the comparator decks) cannot repeat a run, and the `.ci/run` of b5e2850 lost dc_linearity at the fast corner to the stop.
-- `.ci/run` took 36.5 minutes on eight cores for 0e114d8 (43.6 minutes for 96b7338, 35.6 for 6bf822e), over the aim of 30 minutes. It is CPU-bound, with about twenty single-threaded ngspice on the eight cores for most of the run, so its length follows the simulated work: 25 conversions a corner in supply_ripple, 32 in conversion, the six DC inputs in both dc_linearity and the model bench, the block decks in both the model bench and calibration_sets, and 48 offset samples. The kit inverters that replaced the switch-word buffers and the longer step of the model's DAC decks cut a two-conversion deck by 15% and a DAC deck by a third when run by hand (the note on converter simulation time). The faults rerun their rows two corners at a time, so the oversized-capacitor fault, which reruns the model bench, takes two waves of it.
+- `.ci/run` took 36.3 minutes on eight cores for 3f9c814, of which 24.4 minutes of benches and 11.4 minutes of faults with three repeated runs of the model bench (36.5 minutes for 0e114d8, 43.6 for 96b7338, 35.6 for 6bf822e), over the aim of 30 minutes. It is CPU-bound, with about twenty single-threaded ngspice on the eight cores for most of the run, so its length follows the simulated work: 25 conversions a corner in supply_ripple, 32 in conversion, the six DC inputs in both dc_linearity and the model bench, the block decks in both the model bench and calibration_sets, and 48 offset samples. The kit inverters that replaced the switch-word buffers and the longer step of the model's DAC decks cut a two-conversion deck by 15% and a DAC deck by a third when run by hand (the note on converter simulation time). The faults rerun their rows two corners at a time, so the oversized-capacitor fault, which reruns the model bench, takes two waves of it.
