@@ -195,4 +195,4 @@ Status
 
 Synthesis gives 15,947 cells, 262,644 um2 of cell area, and the routed block holds 307,759 um2 of cells and buffers at 53% of its core. Detailed routing took 10.6 minutes for its first five passes (5145, 2014, 1757, 37 and 0 violations), and the rest of its 17 minutes went to the antenna repair and its short reroutes. The earlier attempts, which ran on two or three threads and did not finish, are in the note on detailed routing of ikabin_logic.
 
-The fanout violation is open. It sits on a net that the flow's own repair built, and neither the flow nor the report script changes it.
+The fanout violation is open. It sits on a net that the flow's own repair built. A trial by hand with ``repair_design`` added after the timing repair that follows the tree found no net to repair there, so the violation comes in at a later step, and the trial was stopped before routing.
