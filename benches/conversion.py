@@ -83,7 +83,8 @@ def simulate(folder, name, text):
     """
     stops = []
     lines = text.splitlines()
-    control = lines.index(".control") if ".control" in lines else len(lines)
+    # ngspice reads no element after .end, so the grid goes ahead of the control block or of .end
+    control = next((index for index, line in enumerate(lines) if line.strip().lower() in (".control", ".end")), len(lines))
     while True:
         path = folder / f"{name}.sp"
         path.write_text("\n".join(lines[:control] + (time_grid(stops) if stops else []) + lines[control:]) + "\n")

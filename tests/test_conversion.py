@@ -177,6 +177,15 @@ def test_a_stopped_run_is_run_again_with_time_points_before_the_stop(monkeypatch
     assert (tmp_path / "run.stop1.log").exists()
 
 
+def test_the_grid_goes_ahead_of_end_in_a_deck_without_control(monkeypatch, tmp_path):
+    fake = FakeNgspice([1e-6])
+    monkeypatch.setattr(conversion.subprocess, "run", fake)
+    conversion.simulate(tmp_path, "run", "title\nv1 a 0 1\n.tran 10n 4u\n.end\n")
+    lines = fake.decks[1].splitlines()
+    assert lines.index(".end") == len(lines) - 1
+    assert any(line.startswith("vgrid ") for line in lines[:-1])
+
+
 def test_overlapping_stops_share_one_window_and_late_times_keep_their_grid():
     times = grid_times("\n".join(conversion.time_grid([12.5e-6, 12.501e-6, 3e-6])))
     assert np.all(np.diff(times) > 0)
