@@ -110,9 +110,12 @@ Flow
    * - CORE_UTILIZATION, PLACE_DENSITY
      - 45%, 0.6
      - a trial by hand at 55% and 0.7 had not finished the first pass of detailed routing after 9 minutes
-   * - MAKE_TRACKS, FASTROUTE_TCL
-     - pitches of 0.48 um in x and 0.42 um in y on Metal1 to Metal5, layer adjustment 0.3
+   * - MAKE_TRACKS
+     - pitches of 0.48 um in x and 0.42 um in y on Metal1 to Metal5
      - the platform's tracks miss the cells' grid, as ``signoff help closing`` notes for this kit
+   * - FASTROUTE_TCL, ROUTING_LAYER_ADJUSTMENT
+     - empty, 0.6
+     - the floorplan step then sets the routing layers and the adjustment itself, and detailed routing starts from about 3,500 violations instead of 5,000 (see the note on detailed routing)
    * - CTS_CLUSTER_SIZE, CTS_BUF_DISTANCE
      - 8, 100 um
      - the Liberty fanout limit of 8 binds the clock tree too
@@ -152,6 +155,42 @@ The bench ``logic_flow`` runs the script in its own folder and prints:
      - wall time of the flow and the report
 
 The bench fails when the flow fails or when a figure is missing or not a number. A slack of about 1e30, which OpenSTA gives where nothing is timed, counts as missing.
+
+Reset test
+----------
+
+``rtl/tb/logic_reset_tb.sv`` runs ikabin_logic with the real engine in Icarus. The clock runs from the start, rst_n is asserted 10 ns in and held for four cycles, and 64 conversions follow. A comparator model gives a new seeded decision 5 ns after each rising edge of compclk and holds it, as the NOR latch does. From 1 ns after rst_n falls, every one of the 37 output bits is read 1 ns after each clock edge, and any bit that is ever x or z is listed. ``make logic`` compiles the testbench into ``build/rtl/logic_reset_tb.vvp``, and the bench ``engine_reset`` runs it and prints unknown_outputs (output bits that were ever unknown) and outputs_checked (output bits read). The bench fails when vvp fails, when either figure is missing, or when fewer than 32 codes come out of the 64 conversions, since such a run says nothing about the outputs after reset.
+
+The 64 conversions end long before cal_done, which comes after about 197 ms. A run by hand with the engine's CONVERSIONS parameter at 1024 (``defparam``) reached cal_done (with cal_error, since the seeded decisions are no converter's histogram) and gave no unknown output bit over 3500 conversions, with the engine's clock stopped after cal_done and codes still coming.
+
+Status
+------
+
+The logic_flow bench is part of the sign-off run. ``signoff sim signoff/ikabin.toml logic_flow`` on the working tree of commit 23521cf with the flow settings above (started 2026-12-21 21:02 UTC, eight router threads beside about ten single-threaded simulations of other work) routed ikabin_logic with no violation in 21.2 minutes of wall time. Its figures, from ``report_slow.log`` and ``report_fast.log`` of that run, are these:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Slow corner
+     - Fast corner
+   * - worst setup slack
+     - 0.279 ns
+     - 1.286 ns
+   * - worst hold slack
+     - 0.280 ns
+     - 0.087 ns
+   * - setup slack of the decision path from compp and compn
+     - 17.067 ns
+     - 18.238 ns
+   * - slew, capacitance and fanout violations
+     - 0
+     - 0
+   * - detailed-routing and antenna violations
+     - 0
+     - 0
+
+Synthesis gives 15,947 cells, and the routed block holds 308,374 um2 of cells and buffers at 53% of its core, with 36 hold buffers. Detailed routing took 10.2 minutes for five passes (3513, 619, 525, 28 and 0 violations). The same settings run by hand with ``flow/run.sh`` on four threads beside other work gave the same passes and figures in 16.4 minutes. The fanout violation of the earlier settings (a buffer of the placement's repair that drove 10 pins) does not occur with these settings.
 
 Reset test
 ----------

@@ -16,7 +16,12 @@ export PLACE_DENSITY = 0.6
 export TNS_END_PERCENT = 100
 
 export MAKE_TRACKS = $(DESIGN_DIR)/make_tracks.tcl
-export FASTROUTE_TCL = $(DESIGN_DIR)/fastroute.tcl
+
+# empty, so that the floorplan step sets the routing layers and this adjustment itself; the
+# platform's own script and a project script at 0.3 left global routing with nearly all vertical
+# wiring on Metal2, where detailed routing started from about 5,000 violations
+export FASTROUTE_TCL =
+export ROUTING_LAYER_ADJUSTMENT = 0.6
 
 # leaves within the Liberty fanout of 8
 export CTS_CLUSTER_SIZE = 8

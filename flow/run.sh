@@ -10,7 +10,9 @@ shift
 # the flow writes into its working folder, so it runs from the work folder and never from FLOW_HOME
 mkdir -p "$work"
 cd "$work"
-make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" NUM_CORES="$(nproc)" "$@" finish
+# every core for the router, because the sign-off command sets OMP_NUM_THREADS=1 for its
+# simulators and plain nproc follows it
+make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" NUM_CORES="$(nproc --all)" "$@" finish
 
 results=$work/results/ihp-sg13g2/ikabin_logic/base
 for corner in slow fast; do

@@ -31,5 +31,12 @@ ikabin_logic goes through the kit's stock OpenROAD flow by ``flow/run.sh`` (``ma
      - 30
      - 5145, 2014, 1757, 37, then 0 in pass 4
      - routed with no violation, the whole flow in 29.5 minutes
+   * - sign-off bench, eight threads beside other work (``signoff sim`` on the working tree of 23521cf), and ``flow/run.sh`` by hand on four threads
+     - as above, with ``FASTROUTE_TCL`` empty and a layer adjustment of 0.6
+     - 36
+     - 3513, 619, 525, 28, then 0 in pass 4
+     - routed with no violation, the whole flow in 21.2 minutes (16.4 minutes by hand)
 
-A hold margin of 0.1 ns instead of 0.15 ns removed almost every hold buffer. The router itself was not the obstacle: on eight threads each pass takes 1.4 to 3.8 minutes instead of 8 to 14, and the violations fall from 5145 to none in five passes. The earlier runs only ran out of time. The flow now runs on every core, and with a hold margin of 0.1 ns. The figures of the routed block are in the logic description, under Status. At 29.5 minutes the flow is still too long for the sign-off run, so logic_flow stays out of CI and its three rows stand in ``signoff/pending`` with the figures of that run.
+A hold margin of 0.1 ns instead of 0.15 ns removed almost every hold buffer. The router itself was not the obstacle: on eight threads each pass takes 1.4 to 3.8 minutes instead of 8 to 14, and the violations fall from 5145 to none in five passes. The earlier runs only ran out of time. The flow now runs on every core, and with a hold margin of 0.1 ns. The figures of the routed block are in the logic description, under Status. At 29.5 minutes the flow was still too long for the sign-off run.
+
+The project's own global-routing script set a layer adjustment of 0.3 and put nearly all vertical wiring on Metal2, the layer that also carries every pin access, and most of the violations were Metal2 shorts. With that script left out (``FASTROUTE_TCL`` empty) the floorplan step sets the routing layers itself with an adjustment of 0.6, and detailed routing starts from 3513 violations and ends clean in five passes. Under the sign-off command the flow first ran on one thread, because the command sets ``OMP_NUM_THREADS=1`` for its simulators and ``nproc`` follows it. ``flow/run.sh`` now takes ``nproc --all``. With both changes logic_flow is a bench of the sign-off run.
