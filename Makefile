@@ -93,6 +93,12 @@ plots: layout
 crossings: all
 	$(PYTHON) -m benches.crossings
 
+# rate of the isolated well's timestep stop over 16 seeded orders of the extracted capacitors, outside CI
+.PHONY: stop-rate
+STOP_RATE_JOBS ?= 3
+stop-rate: all
+	$(PYTHON) -m benches.stop_rate -j $(STOP_RATE_JOBS)
+
 # front-end layout: Magic in batch; the script writes the GDS and the .mag files beside it
 .PHONY: layout
 layout: build/layout/frontend.gds
