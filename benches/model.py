@@ -16,12 +16,18 @@ from ikabin import measure, model
 LEVELS = (-0.9, -0.54, -0.18, 0.18, 0.54, 0.9)
 DC_RUNS = ((0, 3), (3, 6))
 
+# the agreement is judged a third of an LSB inside each level, toward mid-scale, so that no input
+# sets a parameter and each one lies between two measured levels, where the model interpolates
+NOMINAL_LSB = 2.0 / 1024
+AGREEMENT_SHIFT = NOMINAL_LSB / 3
+
 # the ends of the top plates' common mode in a conversion; thresholds searched at 0.25 V as well
 # lay within 0.14 mV of the line between these two at every corner, inside the 0.25 mV window
 COMMONS = (0.03, 0.5)
 VCM = 0.5
 PERIOD = model.PERIOD
-WORKERS = 4
+# MODEL_WORKERS lowers the ngspice runs at once on a machine shared with other work
+WORKERS = int(os.environ.get("MODEL_WORKERS", "4"))
 
 CONVERSION = 16 * PERIOD
 
@@ -337,14 +343,36 @@ def block_decks():
     return decks
 
 
-def transistor_decks():
-    """(name, deck, kept conversions) of the six DC inputs, each run led in by the level before it."""
+def agreement_inputs(levels=LEVELS, shift=AGREEMENT_SHIFT):
+    """Each level moved toward mid-scale by shift, on a 2 uV grid."""
+    levels = np.asarray(levels, dtype=float)
+    if not levels.size or not np.all(np.isfinite(levels)) or not shift > 0 or np.any(np.abs(levels) <= shift):
+        raise measure.MeasurementError(f"levels {levels.tolist()} cannot each move {shift} V toward mid-scale")
+
+    # the input sources write each side to 1 uV, so the model gets the differential that they hold
+    return np.round((levels - np.sign(levels) * shift) / 2, 6) * 2
+
+
+def led_in(inputs):
+    """The inputs of each run of DC_RUNS after one lead-in conversion at the input before the run."""
+    return [[inputs[max(first - 1, 0)], *inputs[first:last]] for first, last in DC_RUNS]
+
+
+def transistor_decks(inputs):
+    """(name, deck, kept conversions) of the DC inputs, each run led in by the input before it."""
     decks = []
-    for first, last in DC_RUNS:
-        lead = LEVELS[max(first - 1, 0)]
+    for (first, last), run in zip(DC_RUNS, led_in(inputs)):
         title = f"model agreement, DC inputs {first} to {last - 1}"
-        decks.append((f"model_dc{first}", converter_deck(title, [lead, *LEVELS[first:last]]), last - first))
+        decks.append((f"model_dc{first}", converter_deck(title, run), last - first))
     return decks
+
+
+def modelled_codes(parameters, inputs, folder):
+    """Unrounded codes of the model without noise draws, in the runs and lead-ins of the transistor decks."""
+    runs = led_in(inputs)
+    words = model.convert(parameters.quiet(), np.concatenate(runs), 1, folder)
+    kept = np.concatenate([np.arange(1, len(run)) + sum(map(len, runs[:index])) for index, run in enumerate(runs)])
+    return measure.reconstruct(model.rows(words[kept]))
 
 
 def run_all(folder, decks):
@@ -380,6 +408,7 @@ def block_parameters(folder, logs):
             measured = dac_measure(folder / f"model_dac{first}.txt", LEVELS[index], start)
             held[:, index], step[:, index], tau[:, index], drift[:, index], times = measured
             settle += times
+    measured_step = step.copy()
     nominal = model.nominal_parameters(noise_v=0.0).step[:, 0, :]
     gain = np.nanmedian(step / nominal[:, None, :])
     step = fill(LEVELS, step, nominal * gain)
@@ -414,7 +443,7 @@ def block_parameters(folder, logs):
         vref=float(os.environ.get("SIGNOFF_VREF", "1.0")),
         vcm=VCM,
         settle=settle_s,
-        notes={"top_plate_f": capacitance, "array_share": share},
+        notes={"top_plate_f": capacitance, "array_share": share, "measured_step": measured_step},
     ).check()
 
 
@@ -437,6 +466,40 @@ def print_parameters(parameters):
     for index, common in enumerate(parameters.commons):
         print(f"common {common:.2f} V threshold after 0 {parameters.threshold[0, index] * 1e3:+.3f} mV "
               f"after 1 {parameters.threshold[1, index] * 1e3:+.3f} mV noise {parameters.noise[index] * 1e6:.1f} uV")
+
+
+def step_spread(measured):
+    """Largest less smallest measured step of each side and capacitor over the levels, as a fraction of
+    their mean, from a (2, levels, 11) table with nan where a level did not switch it; nan below two levels."""
+    measured = np.asarray(measured, dtype=float)
+    if measured.ndim != 3 or measured.shape[0] != 2 or measured.shape[2] != model.CAPACITORS:
+        raise measure.MeasurementError(f"a step table of shape {measured.shape} is not (2, levels, {model.CAPACITORS})")
+    known = np.isfinite(measured)
+    if np.isinf(measured).any() or np.any(measured[known] <= 0):
+        raise measure.MeasurementError("a measured step is infinite or not positive")
+    spread = np.full((2, model.CAPACITORS), math.nan)
+    for side in range(2):
+        for k in range(model.CAPACITORS):
+            values = measured[side, known[side, :, k], k]
+            if len(values) >= 2:
+                spread[side, k] = (values.max() - values.min()) / values.mean()
+    if not np.isfinite(spread).any():
+        raise measure.MeasurementError("no step was measured at two levels")
+    return spread
+
+
+def print_step_spread(measured):
+    """The spread of every step, and the largest as a figure."""
+    spread = step_spread(measured)
+    counts = np.isfinite(measured).sum(axis=1)
+    print("step spread over the levels that switched it, % of its mean (levels)")
+    for k in range(model.CAPACITORS):
+        print(f"  c{k + 1:<2d} " + "  ".join(
+            f"{name} " + (f"{spread[side, k] * 100:6.2f} ({counts[side, k]})" if math.isfinite(spread[side, k]) else f"     - ({counts[side, k]})")
+            for side, name in enumerate("pn")))
+    side, k = np.unravel_index(np.nanargmax(spread), spread.shape)
+    print(f"largest step spread: c{k + 1} on side {'pn'[side]}")
+    print(f"step_spread = {spread[side, k]:.4f}")
 
 
 def agreement(modelled, transistor):
@@ -483,18 +546,19 @@ def main():
     started = time.monotonic()
     link_sequencer(folder)
     try:
-        dc = transistor_decks()
+        inputs = agreement_inputs()
+        dc = transistor_decks(inputs)
         logs = run_all(folder, [(name, text) for name, text, _ in dc] + block_decks())
         parameters = block_parameters(folder, logs)
         (folder / "model_parameters.txt").write_text(parameters.text())
         print_parameters(parameters)
+        print_step_spread(parameters.notes["measured_step"])
 
         rows = np.vstack([kept_rows(logs[name], name, count)[0] for name, _, count in dc])
         transistor = measure.reconstruct(rows)
-        words = model.convert(parameters.quiet(), np.array(LEVELS), 1, folder)
-        modelled = measure.reconstruct(model.rows(words))
-        for level, ours, theirs in zip(LEVELS, modelled, transistor):
-            print(f"input {level:+.3f} V model {ours:.3f} transistors {theirs:.3f} difference {ours - theirs:+.3f}")
+        modelled = modelled_codes(parameters, inputs, folder)
+        for value, ours, theirs in zip(inputs, modelled, transistor):
+            print(f"input {value:+.6f} V model {ours:.3f} transistors {theirs:.3f} difference {ours - theirs:+.3f}")
         print(f"agreement_lsb = {agreement(modelled, transistor):.3f}")
 
         try:

@@ -27,7 +27,7 @@ where the first sum runs over the capacitors ck switched on side s, the second o
 
 with c the common mode of the two top plates, d_prev the decision before (the last one of the previous conversion for d11) and eta a standard Gaussian draw. After dk, for k = 11 down to 1, ck switches on side p when dk = 1 and on side n otherwise. An input within u = 1 uV of the threshold is taken as unresolved and repeats the previous decision, as the NOR latch does. The comparator decides 1 mV in under 10 ns of the 31 ns it has, so its regeneration leaves a window far below 1 uV, and the rule changes a word only at an exact tie.
 
-The tables over the input are interpolated linearly in v between the six levels and held beyond the outer two. The comparator tables are interpolated in the common mode in the same way.
+The tables over the input are interpolated linearly in v between the six levels and held beyond the outer two. The comparator tables are interpolated in the common mode in the same way. A test in tests/test_model.py converts 400 inputs between and beyond four uneven levels and compares the words with these equations written out in numpy.
 
 Noise draws come from a xorshift64* generator started by splitmix64 from the seed, through the Box-Muller transform, in a fixed order: one kT/C draw a conversion, then one draw a decision. A seed therefore gives the same words on every machine. A sigma of zero makes no draw, so a model without noise gives the same words for every seed.
 
@@ -144,7 +144,11 @@ The held value at the end of a conversion's hold time against the input is the h
 Model bench
 -----------
 
-``signoff sim signoff/ikabin.toml model`` runs, four ngspice at a time, the block decks and the six DC inputs of dc_linearity (-0.9, -0.54, -0.18, 0.18, 0.54 and 0.9 V) on transistors as two runs of three conversions, each led in by one conversion (at -0.9 V for the first run and at -0.18 V for the second). The model then converts the six inputs without noise draws. The bench prints the parameters, both lists of unrounded codes (design weights) and ``agreement_lsb``, the largest difference between them. The specification's limit is 1 LSB at every corner.
+``signoff sim signoff/ikabin.toml model`` runs, four ngspice at a time, the block decks and six DC inputs on transistors as two runs of three conversions, each led in by one conversion at the input before the run (at the first input for the first run). The model then converts the same two runs, lead-in conversions included, without noise draws. The bench prints the parameters, both lists of unrounded codes (design weights) and ``agreement_lsb``, the largest difference between them. The specification's limit is 1 LSB at every corner.
+
+The six inputs are the levels of the DAC deck (-0.9, -0.54, -0.18, 0.18, 0.54 and 0.9 V), each moved toward mid-scale by a third of an LSB, which gives +-0.899348, +-0.539348 and +-0.179348 V. They are rounded to 2 uV, so that each side's source, written to 1 uV, holds exactly the input that the model converts. The agreement is not judged at the levels themselves, because the DAC deck sets the held error, the steps and the drift there, and a conversion at a level would check the model against its own measurement. A third of an LSB moves each residue to another place within its code, so the last decisions need not be those that the DAC deck drove, and the model reads its tables between two levels. The move is toward mid-scale so that the outer two inputs also lie inside the tables, where the model interpolates, and not beyond them, where it holds the end values.
+
+For each capacitor and side, the bench prints the spread of its measured step over the levels at which the DAC deck switched it on that side (largest less smallest, as a fraction of their mean), and the largest spread as ``step_spread``. This is a figure for the record with no limit. A step that moves with the input points to leakage of the held charge or to a DAC that depends on its top-plate voltage, which the model's tables follow and a calibration with one weight a capacitor cannot. A capacitor that the planned decisions switch at fewer than two levels on a side has no spread on that side.
 
 The bench also prints ``sndr_db``. The model with its noise draws converts three phases of 65536 samples of Gaussian noise of 0.3 V sigma, band-limited to a quarter of the Nyquist band and clipped to +-1 V (seed 2024). ikabin.calibration turns these words into weights, and the model then converts 4096 samples of a -1 dBFS sine with 1499 cycles (seed 7), whose codes through the calibrated weights give the SINAD of a sine fit. A calibration that raises cal_error fails the bench.
 

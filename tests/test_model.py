@@ -261,3 +261,162 @@ def test_noise_deck_probes_follow_a_flat_front_end(monkeypatch, tmp_path):
     assert "xfrontend.xcomparator_first_p" in text and "xfrontend.xcomparator." not in text
     monkeypatch.setenv("SIGNOFF_NETLIST", str(hierarchical))
     assert "xfrontend.xcomparator.first_p" in bench.noise_deck(0.03)
+
+
+# tables off the levels
+
+def equation_words(parameters, inputs):
+    """The model's equations in numpy, with every table interpolated in the input or the common mode."""
+    p = parameters
+    latch, words = 0, []
+    for value in inputs:
+        def at(table):
+            return np.array([[np.interp(value, p.levels, table[side, :, k]) for k in range(11)] for side in range(2)])
+
+        step, tau, drift = at(p.step), at(p.tau), at(p.drift)
+        top = [p.vcm + value / 2 + np.interp(value, p.levels, p.held_error[0]),
+               p.vcm - value / 2 + np.interp(value, p.levels, p.held_error[1])]
+        switched, word = {}, 0
+        for n in range(11, -1, -1):
+            settled = list(top)
+            for k, side in switched.items():
+                elapsed = p.settle + (k - n - 1) * p.period
+                settled[side] -= step[side, k - 1] * (1 - math.exp(-elapsed / tau[side, k - 1]))
+            threshold = np.interp((settled[0] + settled[1]) / 2, p.commons, p.threshold[latch])
+            residue = settled[0] - settled[1] - threshold
+            if residue > p.unresolved_v:
+                latch = 1
+            elif residue < -p.unresolved_v:
+                latch = 0
+            word |= latch << n
+            if n > 0:
+                switched[n] = 0 if latch else 1
+                top[latch] += drift[latch, n - 1]
+        words.append(word)
+    return np.array(words)
+
+
+def uneven_parameters():
+    """Four levels whose every table differs from level to level, and two common modes."""
+    generator = np.random.default_rng(21)
+    levels = np.array([-0.8, -0.2, 0.3, 0.9])
+    nominal = model.nominal_parameters().step[:, 0, :]
+    return model.Parameters(
+        levels=levels,
+        held_error=np.array([[-3e-3, 1e-3, 2e-3, 5e-3], [2e-3, -1e-3, 0.5e-3, -4e-3]]),
+        step=nominal[:, None, :] * (0.97 + 0.02 * np.arange(4)[None, :, None] + 0.01 * generator.random((2, 4, 11))),
+        tau=generator.uniform(3e-9, 8e-9, (2, 4, 11)),
+        drift=generator.uniform(-2e-4, 2e-4, (2, 4, 11)),
+        commons=np.array([0.05, 0.5]),
+        threshold=np.array([[-0.5e-3, 0.4e-3], [0.3e-3, -0.2e-3]]),
+        noise=np.zeros(2),
+        settle=20e-9,
+    ).check()
+
+
+def test_model_follows_its_equations_between_and_beyond_the_levels(tmp_path):
+    parameters = uneven_parameters()
+    inputs = np.random.default_rng(5).uniform(-1.0, 1.0, 400)
+    words = model.convert(parameters, inputs, 1, tmp_path)
+    assert words.tolist() == equation_words(parameters, inputs).tolist()
+
+    # the same tables read at the nearest level instead give other words
+    nearest = [parameters.levels[np.argmin(np.abs(parameters.levels - value))] for value in inputs]
+    assert (equation_words(parameters, nearest) != words).sum() > 20
+
+
+def held_shift_lsb(parameters, centre, tmp_path):
+    """Mean code shift against an ideal converter over 400 inputs within 50 mV of centre."""
+    inputs = centre + np.linspace(-0.05, 0.05, 400)
+    plain = measure.reconstruct(model.rows(model.convert(model.nominal_parameters(), inputs, 1, tmp_path)))
+    held = measure.reconstruct(model.rows(model.convert(parameters, inputs, 1, tmp_path)))
+    return float(np.mean(held - plain))
+
+
+def test_held_error_is_interpolated_in_the_input_and_held_beyond(tmp_path):
+    parameters = model.nominal_parameters()
+    parameters.levels = np.array([-0.5, 0.5])
+    parameters.held_error = np.array([[0.0, 8e-3], [0.0, 0.0]])
+    for table in ("step", "tau", "drift"):
+        setattr(parameters, table, np.repeat(getattr(parameters, table), 2, axis=1))
+    full = 8e-3 / 2 * 1023
+    assert held_shift_lsb(parameters, -0.8, tmp_path) == pytest.approx(0.0, abs=0.2)
+    assert held_shift_lsb(parameters, 0.0, tmp_path) == pytest.approx(full / 2, abs=0.2)
+    assert held_shift_lsb(parameters, 0.25, tmp_path) == pytest.approx(0.75 * full, abs=0.2)
+    assert held_shift_lsb(parameters, 0.8, tmp_path) == pytest.approx(full, abs=0.2)
+
+
+def test_garbled_input_stops_the_model(tmp_path):
+    (tmp_path / "params.txt").write_text(model.nominal_parameters().text())
+    (tmp_path / "inputs.txt").write_text("0.1\nhalf\n")
+    done = subprocess.run([str(model.BINARY), f"+params={tmp_path / 'params.txt'}", f"+inputs={tmp_path / 'inputs.txt'}",
+                           f"+words={tmp_path / 'words.txt'}", "+seed=1"], capture_output=True, text=True)
+    assert done.returncode != 0
+    assert "garbled" in done.stdout + done.stderr
+
+
+# agreement inputs and step spread
+
+def test_agreement_inputs_move_a_third_of_an_lsb_toward_mid_scale():
+    from benches import model as bench
+
+    inputs = bench.agreement_inputs()
+    assert np.all(np.abs(inputs) < np.abs(bench.LEVELS))
+    assert np.abs(inputs) - np.abs(bench.LEVELS) == pytest.approx(np.full(6, -2.0 / 1024 / 3), abs=2e-6)
+    assert bench.agreement_inputs((-0.5, 0.25), 0.01).tolist() == pytest.approx([-0.49, 0.24])
+    for levels in ((0.0, 0.5), (-0.5, math.nan), ()):
+        with pytest.raises(measure.MeasurementError):
+            bench.agreement_inputs(levels, 0.01)
+
+
+def test_each_run_is_led_in_by_the_input_before_it(monkeypatch, tmp_path):
+    from benches import model as bench
+
+    inputs = [-0.9, -0.5, -0.1, 0.1, 0.5, 0.9]
+    assert bench.led_in(inputs) == [[-0.9, -0.9, -0.5, -0.1], [-0.1, 0.1, 0.5, 0.9]]
+
+    # words that count the conversions show which ones are kept
+    monkeypatch.setattr(bench.model, "convert", lambda parameters, values, seed, folder: np.arange(len(values)))
+    codes = bench.modelled_codes(model.nominal_parameters(), inputs, tmp_path)
+    assert codes.tolist() == pytest.approx(measure.reconstruct(model.rows([1, 2, 3, 5, 6, 7])).tolist())
+
+
+def test_step_spread_is_largest_less_smallest_over_the_mean():
+    from benches import model as bench
+
+    table = np.full((2, 6, 11), np.nan)
+    table[0, :, 0] = [1.0, 1.1, 0.9, 1.0, 1.0, 1.0]
+    table[1, :3, 10] = [4.0, 5.0, 6.0]
+    table[1, 5, 9] = 2.0
+    spread = bench.step_spread(table)
+    assert spread[0, 0] == pytest.approx(0.2 / (6.0 / 6))
+    assert spread[1, 10] == pytest.approx(2.0 / 5.0)
+    assert np.isnan(spread[1, 9]) and np.isnan(spread[0, 5])
+    assert np.nanargmax(spread) == np.ravel_multi_index((1, 10), spread.shape)
+
+    swapped = table[::-1].copy()
+    assert np.nanargmax(bench.step_spread(swapped)) == np.ravel_multi_index((0, 10), spread.shape)
+
+
+def test_step_spread_refuses_garbled_tables():
+    from benches import model as bench
+
+    with pytest.raises(measure.MeasurementError):
+        bench.step_spread(np.ones((2, 6, 10)))
+    with pytest.raises(measure.MeasurementError):
+        bench.step_spread(np.full((2, 6, 11), np.nan))
+    table = np.ones((2, 6, 11))
+    table[0, 2, 3] = -1e-3
+    with pytest.raises(measure.MeasurementError):
+        bench.step_spread(table)
+
+
+def test_step_spread_prints_the_largest_as_a_figure(capsys):
+    from benches import model as bench
+
+    table = np.ones((2, 6, 11))
+    table[1, :, 4] = [1.0, 1.0, 1.0, 1.0, 1.0, 1.3]
+    bench.print_step_spread(table)
+    text = capsys.readouterr().out
+    assert measure.figure(text, "step_spread") == pytest.approx(0.3 / 1.05, abs=1e-4)
+    assert "c5 on side n" in text
