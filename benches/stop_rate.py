@@ -38,10 +38,13 @@ def shuffled(netlist, seed):
     places = [index for index, line in enumerate(lines) if re.match(r"C\S*\s", line)]
     if not places:
         raise StopRateError("the extracted netlist holds no capacitor line")
-    order = [lines[index] for index in places]
+
+    # Magic numbers and lists its capacitors differently in every build, so the order starts from their
+    # nodes and values and they are numbered again, and a seed gives the same deck from every build
+    order = sorted(lines[index].split()[1:] for index in places)
     random.Random(seed).shuffle(order)
-    for index, line in zip(places, order):
-        lines[index] = line
+    for number, (index, fields) in enumerate(zip(places, order)):
+        lines[index] = " ".join([f"C{number}", *fields])
     return "\n".join(lines) + "\n"
 
 

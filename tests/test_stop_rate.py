@@ -26,9 +26,10 @@ def test_shuffle_moves_only_the_capacitor_lines_and_repeats_for_a_seed():
     orders = {seed: stop_rate.shuffled(NETLIST, seed) for seed in range(1, 17)}
     for text in orders.values():
         moved = text.splitlines()
-        assert sorted(moved) == sorted(lines)
         assert [line for line in moved if not line.startswith("C")] == [line for line in lines if not line.startswith("C")]
         assert [index for index, line in enumerate(moved) if line.startswith("C")] == [3, 4, 5, 6]
+        assert [line.split()[0] for line in moved[3:7]] == ["C0", "C1", "C2", "C3"]
+        assert sorted(line.split()[1:] for line in moved[3:7]) == sorted(line.split()[1:] for line in lines[3:7])
     assert stop_rate.shuffled(NETLIST, 3) == orders[3]
     assert len(set(orders.values())) > 8
 
@@ -68,3 +69,11 @@ def test_the_deck_is_dc_linearity_on_the_given_front_end(tmp_path):
     assert "mos_ff" in text and ".temp 85" in text
     assert "tran 10n 5.99u uic" in text
     assert 'sim_args=["./sar_cosim.vvp"]' in text and "$ROOT" not in text
+
+
+def test_a_seed_gives_the_same_order_whatever_order_magic_wrote():
+    lines = NETLIST.splitlines()
+    rewritten = "\n".join(lines[:3] + [lines[5], lines[3], lines[6], lines[4]] + lines[7:]) + "\n"
+    assert rewritten != NETLIST
+    for seed in (1, 2, 16):
+        assert stop_rate.shuffled(rewritten, seed) == stop_rate.shuffled(NETLIST, seed)
