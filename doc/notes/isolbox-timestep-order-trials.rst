@@ -53,3 +53,5 @@ Further trials on the decks that stop every time (seeds 6, 8 and 10 at 1.69026 u
 What this shows, and what is inferred: at the onset of the comparator's regeneration a time step of about 0.17 ns lets ngspice's Newton iterates run away. Where the run goes through without the breakdown parameters, an iterate must have taken the p-well diode of the isolbox past -9.67 V. There the kit's breakdown model (nbv = 0.1, a slope of 3 mV) leaves a window of about 1 V in which ngspice's junction limiting does not act (read in the ngspice diode source: the breakdown limiting uses the forward critical voltage of the diode with the breakdown slope), so one iterate's breakdown current can reach exp(1 V / 3 mV), and the earlier stops showed every node as "not a number". In the ngspice source read for this note, a step that fails is retried from the last iterate rather than from the last accepted point, which would explain why the stop holds down to the smallest step. In the two runs that stop without the breakdown parameters, the runaway still ends at the same diode's limiting, so the breakdown window is one way in, not the only one. Whether the compiled PSP transistors limit their own iterates was not looked at.
 
 No circuit change came out of these trials. The switch's well has a defined conductance in hold (m31) and in tracking (the transmission gate m29 and m30), and every stop here fell in hold, so the cause is not a floating well. What would cure it lies in the simulator (limiting of the breakdown branch and of the compiled transistors, or a restart from the last accepted point) or in smaller steps at every regeneration, which the bench cost cannot carry (a 20 ps grid over the 2 to 10 ns that a decision takes would multiply the time points of a conversion several times). The stop remains the open part of the isolated well's timestep problem, and any whole-converter bench can stop at it in some runs: the ``.ci/run`` of b5e2850 lost dc_linearity at the fast corner to it.
+
+``make stop-rate`` now counts the stop over sixteen seeded orders of the whole deck, as the note on the rate over seeded capacitor orders describes, and holds the count before and after a change to the switch.
