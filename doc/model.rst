@@ -155,7 +155,7 @@ The bench also prints ``sndr_db``. The model with its noise draws converts three
 Results
 -------
 
-The figures below come from ``signoff sim signoff/ikabin.toml model --corner NAME`` on the working tree of 2026-12-21 between 07:50 and 08:04 UTC, one corner at a time on the 8-core machine while other work ran beside it (load average 4 to 6). The model is built from the extracted front end with the schematic DAC and drivers, and the transistor codes come from the same netlists. CPU minutes are those of the bench's child processes.
+The figures below come from ``MODEL_WORKERS=3 signoff sim signoff/ikabin.toml model --corner NAME`` on 2026-12-21, at typical on commit 736cb99 (started 21:05 UTC), at fast on e6d81cf (21:25 UTC) and at slow on b86e9c3 (21:29 UTC), whose bench and model are the same. Each corner ran alone with three ngspice at a time, on the 8-core machine with other simulations beside it (load average 7 to 8). The model is built from the extracted front end with the schematic DAC and drivers, and the transistor codes come from the same netlists. CPU minutes are those of the bench's child processes.
 
 .. list-table::
    :header-rows: 1
@@ -164,25 +164,31 @@ The figures below come from ``signoff sim signoff/ikabin.toml model --corner NAM
      - typical
      - slow
      - fast
-   * - agreement_lsb (model against extracted front end)
-     - 0.000
+   * - agreement_lsb (model against extracted front end, inputs a third of an LSB inside the levels)
      - 0.000
      - 0.478
+     - 0.000
+   * - step_spread (DAC deck on the extracted front end, c1 on side p at every corner)
+     - 0.0069
+     - 0.0094
+     - 0.0562
    * - sndr_db (model, calibrated)
-     - 59.73
-     - 59.88
-     - 58.09
+     - 59.68
+     - 59.53
+     - 57.82
    * - CPU minutes
-     - 11.5
-     - 11.9
-     - 10.0
+     - 6.0
+     - 6.6
+     - 5.7
    * - wall minutes
-     - 3.7
-     - 3.8
-     - 3.2
+     - 3.0
+     - 2.7
+     - 2.3
 
-At typical and slow the model gives the transistors' decision words for all six inputs. At fast it differs in d1 and d0 at -0.54 V and in d0 at -0.18 V, and each difference moves the unrounded code by w0 (0.478 LSB). The two transistor runs take about 60% of the CPU time and set the wall time, and the bench is over its aim of 8 CPU minutes a corner. An earlier version of the bench, run at typical with a lighter load, took 9.1 CPU minutes with the transistor runs at 2.4 minutes each.
+At typical and fast the model gives the transistors' decision words for all six inputs. At slow it decides 0 and 1 for d1 and d0 at -0.179348 V, where the transistors decide 1 and 0, which moves the unrounded code by w1 - w0 (0.478 LSB). With the design weights the unrounded code moves in steps of w0, so 0.000 means equal words, and a single differing last decision shows as 0.478 LSB. Judged at the levels themselves, the ``.ci/run`` of commit 0e114d8 gave 0.478, 0.000 and 0.478 LSB at typical, slow and fast.
 
-Each term of the model was removed in turn from the parameter files of these runs and the six inputs converted again, by hand. Without the held error the agreement is 1.43 LSB at typical and fast and 0.96 LSB at slow, and without the drift of the idle side (mostly coupling through the comparator's input pair, about 0.07% of the other side's step, and at fast also leakage through the off switch of up to 0.15 mV a bit period) it is 0.48 LSB at every corner. The threshold is worth 0.48 LSB at typical, and settling is worth nothing at any corner, because every step has settled to well under 0.1 LSB within the 31 ns it has.
+The spread of the steps grows toward the smallest capacitors, and at fast it is 5.6% and 4.6% for c1 on sides p and n, 4.0% and 4.4% for c2, 2.6% and 2.9% for c3 and 1.2% and 1.3% for c4, against at most 0.7% at typical and 0.9% at slow. Each measured step includes what its top plate leaks over the bit period. At fast the drift of the idle side over the bit periods of c1 to c5 lies between 0.02 and 0.12 mV and moves with the input by up to 0.08 mV, a large part of c1's step of about 0.8 mV, so a leak that depends on the input would give spreads of this size. The cause was not traced further here.
 
-With the design weights in place of the calibrated ones the same sine gives 59.98, 59.98 and 59.54 dB at typical, slow and fast (by hand, from the same parameter files). The calibration therefore costs 0.10 to 1.45 dB, most at fast, where the calibrated w0 and w1 (39 and 78) lie about 28% above the design values (31 and 61).
+Each term of the model was removed in turn from the parameter files of these runs and the six inputs converted again by hand, with the same lead-in conversions. Without the held error the agreement is 1.43 LSB at every corner. Without the drift of the idle side (mostly coupling through the comparator's input pair, and at fast also leakage through the off switch, as the earlier runs at the levels showed) it is 0.478 LSB at every corner, and so it is without the threshold. Settling changes no word at any corner, because every step has settled to well under 0.1 LSB within the 31 ns it has.
+
+With the design weights in place of the calibrated ones the same sine gives 60.03, 59.96 and 59.43 dB at typical, slow and fast (printed by the same runs). The calibration therefore costs 0.35 to 1.61 dB, most at fast, where the calibrated w0 and w1 (41 and 83) lie 32% and 36% above the design values (31 and 61).

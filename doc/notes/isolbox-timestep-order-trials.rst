@@ -54,4 +54,4 @@ What this shows, and what is inferred: at the onset of the comparator's regenera
 
 No circuit change came out of these trials. The switch's well has a defined conductance in hold (m31) and in tracking (the transmission gate m29 and m30), and every stop here fell in hold, so the cause is not a floating well. What would cure it lies in the simulator (limiting of the breakdown branch and of the compiled transistors, or a restart from the last accepted point) or in smaller steps at every regeneration, which the bench cost cannot carry (a 20 ps grid over the 2 to 10 ns that a decision takes would multiply the time points of a conversion several times). The stop remains the open part of the isolated well's timestep problem, and any whole-converter bench can stop at it in some runs: the ``.ci/run`` of b5e2850 lost dc_linearity at the fast corner to it.
 
-``make stop-rate`` now counts the stop over sixteen seeded orders of the whole deck, as the note on the rate over seeded capacitor orders describes, and holds the count before and after a change to the switch.
+``make stop-rate`` now counts the stop over sixteen seeded orders of the whole deck. The note on the rate over seeded capacitor orders describes it and keeps its count before and after a change to the switch.
