@@ -144,7 +144,7 @@ The held value at the end of a conversion's hold time against the input is the h
 Model bench
 -----------
 
-``signoff sim signoff/ikabin.toml model`` runs, four ngspice at a time, the block decks and six DC inputs on transistors as two runs of three conversions, each led in by one conversion at the input before the run (at the first input for the first run). The model then converts the same two runs, lead-in conversions included, without noise draws. The bench prints the parameters, both lists of unrounded codes (design weights) and ``agreement_lsb``, the largest difference between them. The specification's limit is 1 LSB at every corner.
+``signoff sim signoff/ikabin.toml model`` runs, four ngspice at a time, the block decks and six DC inputs on transistors as two runs of three conversions, each led in by one conversion at the input before the run (at the first input for the first run). The model then converts the same two runs, lead-in conversions included, without noise draws. The bench prints the parameters, both lists of unrounded codes (design weights) and ``agreement_lsb``, the largest difference between them. The specification's limit is 1 LSB at every corner. The environment variable ``MODEL_WORKERS`` sets fewer ngspice at a time on a machine shared with other work.
 
 The six inputs are the levels of the DAC deck (-0.9, -0.54, -0.18, 0.18, 0.54 and 0.9 V), each moved toward mid-scale by a third of an LSB, which gives +-0.899348, +-0.539348 and +-0.179348 V. They are rounded to 2 uV, so that each side's source, written to 1 uV, holds exactly the input that the model converts. The agreement is not judged at the levels themselves, because the DAC deck sets the held error, the steps and the drift there, and a conversion at a level would check the model against its own measurement. A third of an LSB moves each residue to another place within its code, so the last decisions need not be those that the DAC deck drove, and the model reads its tables between two levels. The move is toward mid-scale so that the outer two inputs also lie inside the tables, where the model interpolates, and not beyond them, where it holds the end values.
 
