@@ -1,7 +1,7 @@
 Isolated-well timestep stop: rate over seeded capacitor orders
 ==============================================================
 
-Whether a change to the sampling switch cures the stop at its isolbox can only be told from a rate, because any change moves the trajectory and with it the moment that is fragile (see the note on the trials on one failing deck). ``make stop-rate`` gives that rate. It runs the deck that stopped in the ``.ci/run`` of b5e2850, benches/dc_linearity.sp at the fast corner on the project's own extraction of the front end, sixteen times, each with the extracted capacitors in another seeded order (seeds 1 to 16). The capacitor lines are first sorted by their nodes and values and then numbered again, so that a seed gives the same deck from every build of the same layout, whatever order Magic wrote. The deck is assembled as the sign-off command assembles it: the fast corner header of the Makefile (ff, 1.32 V, 85 C, passives bcs), the ``[spice]`` options of signoff/ikabin.toml and the cdac and dacdriver netlists. Each run is one ngspice on one thread, three at a time unless ``STOP_RATE_JOBS`` says otherwise.
+Whether a change to the sampling switch cures the stop at its isolbox can only be told from a rate, because any change moves the trajectory and with it the moment that is fragile (see the note on the trials on one failing deck). ``make stop-rate`` gives that rate. It runs the deck that stopped in the ``.ci/run`` of b5e2850, benches/dc_linearity.sp at the fast corner on the project's own extraction of the front end, sixteen times, each with the extracted capacitors in another seeded order (seeds 1 to 16). The capacitor lines are first sorted by their nodes and values and then numbered again, so that a seed gives the same deck from every build of the same layout, whatever order Magic wrote. The deck is built from the parts of the one that the sign-off command writes, the fast corner header of the Makefile (ff, 1.32 V, 85 C, passives bcs), the ``[spice]`` options of signoff/ikabin.toml and the cdac and dacdriver netlists. Each run is one ngspice on one thread, three at a time unless ``STOP_RATE_JOBS`` says otherwise.
 
 No time points are forced and no run is repeated, so the count is the raw rate of the stop. A run that ngspice ends with "Timestep too small" is counted with its time and element. Every other run must convert all six inputs, and any other failure fails the target. The decks and logs stay in build/stop_rate.
 
@@ -21,6 +21,6 @@ No time points are forced and no run is repeated, so the count is the raw rate o
      -
      -
 
-The stop falls 2.73 ns after the rising clock edge at 1.625 us, at the onset of the comparator's regeneration, like every stop in the earlier trials. The fifteen other runs converted all six inputs, in 2.6 to 3.0 minutes each with other simulations running beside them. An earlier version of the target, which shuffled the capacitor lines in the order of the build at hand without sorting them first (commit a576283, started 20:50 UTC), also stopped in 1 of 16 runs: seed 9 at 2565.250 ns (2.75 ns after a rising clock edge) in dinner of the same isolbox. The trials on one failing deck found 3 of 16 on another extraction, with seeds 0 to 15 and only the first 2.3 us of the deck. On this extraction in Magic's own order, ``signoff sim signoff/ikabin.toml dc_linearity --corner fast`` on commit 23521cf ran to the end.
+The stop falls 2.73 ns after the rising clock edge at 1.625 us, at the onset of the comparator's regeneration, like every stop in the earlier trials. The fifteen other runs converted all six inputs into the decision words of ``signoff sim signoff/ikabin.toml dc_linearity --corner fast`` on the same netlists, in 2.6 to 3.0 minutes each with other simulations running beside them. An earlier version of the target, which shuffled the capacitor lines in the order of the build at hand without sorting them first (commit a576283, started 20:50 UTC), also stopped in 1 of 16 runs: seed 9 at 2565.250 ns (2.75 ns after a rising clock edge) in dinner of the same isolbox. The trials on one failing deck found 3 of 16 on another extraction, with seeds 0 to 15 and only the first 2.3 us of the deck. That sign-off run, on commit 23521cf with the capacitors in Magic's own order, ran to the end.
 
 All these figures come from the extracted front end with the schematic DAC and drivers.
