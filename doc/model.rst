@@ -27,7 +27,7 @@ where the first sum runs over the capacitors ck switched on side s, the second o
 
 with c the common mode of the two top plates, d_prev the decision before (the last one of the previous conversion for d11) and eta a standard Gaussian draw. After dk, for k = 11 down to 1, ck switches on side p when dk = 1 and on side n otherwise. An input within u = 1 uV of the threshold is taken as unresolved and repeats the previous decision, as the NOR latch does. The comparator decides 1 mV in under 10 ns of the 31 ns it has, so its regeneration leaves a window far below 1 uV, and the rule changes a word only at an exact tie.
 
-The tables over the input are interpolated linearly in v between the six levels and held beyond the outer two. The comparator tables are interpolated in the common mode in the same way.
+The tables over the input are interpolated linearly in v between the six levels and held beyond the outer two. The comparator tables are interpolated in the common mode in the same way. A test in tests/test_model.py converts 400 inputs between and beyond four uneven levels and compares the words with these equations written out in numpy.
 
 Noise draws come from a xorshift64* generator started by splitmix64 from the seed, through the Box-Muller transform, in a fixed order: one kT/C draw a conversion, then one draw a decision. A seed therefore gives the same words on every machine. A sigma of zero makes no draw, so a model without noise gives the same words for every seed.
 
@@ -144,14 +144,18 @@ The held value at the end of a conversion's hold time against the input is the h
 Model bench
 -----------
 
-``signoff sim signoff/ikabin.toml model`` runs, four ngspice at a time, the block decks and the six DC inputs of dc_linearity (-0.9, -0.54, -0.18, 0.18, 0.54 and 0.9 V) on transistors as two runs of three conversions, each led in by one conversion (at -0.9 V for the first run and at -0.18 V for the second). The model then converts the six inputs without noise draws. The bench prints the parameters, both lists of unrounded codes (design weights) and ``agreement_lsb``, the largest difference between them. The specification's limit is 1 LSB at every corner.
+``signoff sim signoff/ikabin.toml model`` runs, four ngspice at a time, the block decks and six DC inputs on transistors as two runs of three conversions, each led in by one conversion at the input before the run (at the first input for the first run). The model then converts the same two runs, lead-in conversions included, without noise draws. The bench prints the parameters, both lists of unrounded codes (design weights) and ``agreement_lsb``, the largest difference between them. The specification's limit is 1 LSB at every corner. The environment variable ``MODEL_WORKERS`` sets fewer ngspice at a time on a machine shared with other work.
+
+The six inputs are the levels of the DAC deck (-0.9, -0.54, -0.18, 0.18, 0.54 and 0.9 V), each moved toward mid-scale by a third of an LSB, which gives +-0.899348, +-0.539348 and +-0.179348 V. They are rounded to 2 uV, so that each side's source, written to 1 uV, holds exactly the input that the model converts. The agreement is not judged at the levels themselves, because the DAC deck sets the held error, the steps and the drift there, and a conversion at a level would check the model against its own measurement. A third of an LSB moves each residue to another place within its code, so the last decisions need not be those that the DAC deck drove, and the model reads its tables between two levels. The move is toward mid-scale so that the outer two inputs also lie inside the tables, where the model interpolates, and not beyond them, where it holds the end values.
+
+For each capacitor and side, the bench prints the spread of its measured step over the levels at which the DAC deck switched it on that side (largest less smallest, as a fraction of their mean), and the largest spread as ``step_spread``. This is a figure for the record with no limit. A step that moves with the input points to leakage of the held charge or to a DAC that depends on its top-plate voltage, which the model's tables follow and a calibration with one weight a capacitor cannot. A capacitor that the planned decisions switch at fewer than two levels on a side has no spread on that side.
 
 The bench also prints ``sndr_db``. The model with its noise draws converts three phases of 65536 samples of Gaussian noise of 0.3 V sigma, band-limited to a quarter of the Nyquist band and clipped to +-1 V (seed 2024). ikabin.calibration turns these words into weights, and the model then converts 4096 samples of a -1 dBFS sine with 1499 cycles (seed 7), whose codes through the calibrated weights give the SINAD of a sine fit. A calibration that raises cal_error fails the bench.
 
 Results
 -------
 
-The figures below come from ``signoff sim signoff/ikabin.toml model --corner NAME`` on the working tree of 2026-12-21 between 07:50 and 08:04 UTC, one corner at a time on the 8-core machine while other work ran beside it (load average 4 to 6). The model is built from the extracted front end with the schematic DAC and drivers, and the transistor codes come from the same netlists. CPU minutes are those of the bench's child processes.
+The figures below come from ``MODEL_WORKERS=3 signoff sim signoff/ikabin.toml model --corner NAME`` on 2026-12-21, at typical on commit 736cb99 (started 21:05 UTC), at fast on e6d81cf (21:25 UTC) and at slow on b86e9c3 (21:29 UTC), whose bench and model are the same. Each corner ran alone with three ngspice at a time, on the 8-core machine with other simulations beside it (load average 7 to 8). The model is built from the extracted front end with the schematic DAC and drivers, and the transistor codes come from the same netlists. CPU minutes are those of the bench's child processes.
 
 .. list-table::
    :header-rows: 1
@@ -160,25 +164,31 @@ The figures below come from ``signoff sim signoff/ikabin.toml model --corner NAM
      - typical
      - slow
      - fast
-   * - agreement_lsb (model against extracted front end)
-     - 0.000
+   * - agreement_lsb (model against extracted front end, inputs a third of an LSB inside the levels)
      - 0.000
      - 0.478
+     - 0.000
+   * - step_spread (DAC deck on the extracted front end, c1 on side p at every corner)
+     - 0.0069
+     - 0.0094
+     - 0.0562
    * - sndr_db (model, calibrated)
-     - 59.73
-     - 59.88
-     - 58.09
+     - 59.68
+     - 59.53
+     - 57.82
    * - CPU minutes
-     - 11.5
-     - 11.9
-     - 10.0
+     - 6.0
+     - 6.6
+     - 5.7
    * - wall minutes
-     - 3.7
-     - 3.8
-     - 3.2
+     - 3.0
+     - 2.7
+     - 2.3
 
-At typical and slow the model gives the transistors' decision words for all six inputs. At fast it differs in d1 and d0 at -0.54 V and in d0 at -0.18 V, and each difference moves the unrounded code by w0 (0.478 LSB). The two transistor runs take about 60% of the CPU time and set the wall time, and the bench is over its aim of 8 CPU minutes a corner. An earlier version of the bench, run at typical with a lighter load, took 9.1 CPU minutes with the transistor runs at 2.4 minutes each.
+At typical and fast the model gives the transistors' decision words for all six inputs. At slow it decides 0 and 1 for d1 and d0 at -0.179348 V, where the transistors decide 1 and 0, which moves the unrounded code by w1 - w0 (0.478 LSB). With the design weights the unrounded code moves in steps of w0, so 0.000 means equal words, and a single differing last decision shows as 0.478 LSB. Judged at the levels themselves, the ``.ci/run`` of commit 0e114d8 gave 0.478, 0.000 and 0.478 LSB at typical, slow and fast.
 
-Each term of the model was removed in turn from the parameter files of these runs and the six inputs converted again, by hand. Without the held error the agreement is 1.43 LSB at typical and fast and 0.96 LSB at slow, and without the drift of the idle side (mostly coupling through the comparator's input pair, about 0.07% of the other side's step, and at fast also leakage through the off switch of up to 0.15 mV a bit period) it is 0.48 LSB at every corner. The threshold is worth 0.48 LSB at typical, and settling is worth nothing at any corner, because every step has settled to well under 0.1 LSB within the 31 ns it has.
+The spread of the steps grows toward the smallest capacitors, and at fast it is 5.6% and 4.6% for c1 on sides p and n, 4.0% and 4.4% for c2, 2.6% and 2.9% for c3 and 1.2% and 1.3% for c4, against at most 0.7% at typical and 0.9% at slow. Each measured step includes what its top plate leaks over the bit period. At fast the drift of the idle side over the bit periods of c1 to c5 lies between 0.02 and 0.12 mV and moves with the input by up to 0.08 mV, a large part of c1's step of about 0.8 mV, so a leak that depends on the input would give spreads of this size. The cause was not traced further here.
 
-With the design weights in place of the calibrated ones the same sine gives 59.98, 59.98 and 59.54 dB at typical, slow and fast (by hand, from the same parameter files). The calibration therefore costs 0.10 to 1.45 dB, most at fast, where the calibrated w0 and w1 (39 and 78) lie about 28% above the design values (31 and 61).
+Each term of the model was removed in turn from the parameter files of these runs and the six inputs converted again by hand, with the same lead-in conversions. Without the held error the agreement is 1.43 LSB at every corner. Without the drift of the idle side (mostly coupling through the comparator's input pair, and at fast also leakage through the off switch, as the earlier runs at the levels showed) it is 0.478 LSB at every corner, and so it is without the threshold. Settling changes no word at any corner, because every step has settled to well under 0.1 LSB within the 31 ns it has.
+
+With the design weights in place of the calibrated ones the same sine gives 60.03, 59.96 and 59.43 dB at typical, slow and fast (printed by the same runs). The calibration therefore costs 0.35 to 1.61 dB, most at fast, where the calibrated w0 and w1 (41 and 83) lie 32% and 36% above the design values (31 and 61).
