@@ -48,10 +48,20 @@ RON_LIMIT = 500.0
 SETTLE_LIMIT = 0.5e-3
 HOLD_DELAY = 20e-9
 
-STARTUP_RAMP = 1e-6
+STARTUP_RAMPS = (1e-6, 10e-6, 1e-3)
 STARTUP_WAIT = 200e-9
 STARTUP_LEVELS = (0.05, 0.95)
 STARTUP_TAIL = 300e-9
+STARTUP_STEPS = 1000
+STEP = 1e-9
+
+DROOP_PLATES = (0.04, 0.5)
+DROOP_INPUTS = (0.05, 0.95)
+DROOP_MOVE = 100e-9
+DROOP_SLEW = 20e-9
+DROOP_BEGIN = 200e-9
+DROOP_WINDOW = 2e-6
+DROOP_LIMIT = 0.1
 
 MARGIN = 0.1
 TIMEOUT = 900
@@ -169,7 +179,7 @@ def decision_time(n, k):
 
 
 def pwl(points):
-    return "pwl(" + " ".join(f"{t:.6e} {v:.6g}" for t, v in points) + ")"
+    return "pwl(" + " ".join(f"{t:.9e} {v:.6g}" for t, v in points) + ")"
 
 
 def pulse_train(intervals, level):
@@ -213,7 +223,8 @@ class Bench:
         self.devices = devices
         self.vdd = vdd
         self.lines = []
-        self.save = {"sample_logic"}
+        self.save = set()
+        self.sources = set()
         self.pairs = []
         self.measures = []
         self.tracking = []
@@ -221,6 +232,8 @@ class Bench:
         self.ron = []
         self.capacitance = []
         self.power = None
+        self.droop = []
+        self.returns = []
 
     def node(self, instance, ports, net):
         if net in ports:
@@ -229,6 +242,10 @@ class Bench:
 
     def switch(self, instance, vin, vout, sample, supply="vdd", load=True, logic="sample_logic"):
         ports = dict(zip(PORTS, (vin, vout, sample, supply, "0")))
+        if logic == "sample_logic" and "vsample" not in self.sources:
+            self.sources.add("vsample")
+            self.lines.insert(0, f"vsample sample_logic 0 pulse(0 {self.vdd} {START:.6e} {EDGE:.6e} {EDGE:.6e} "
+                                 f"{TRACK:.6e} {PERIOD:.6e})")
         self.lines.append(f"xbuffer_{instance} {sample} {logic} vdd 0 sg13g2_buf_1")
         self.lines.append(f"{instance} {vin} {vout} {sample} {supply} 0 bootswitch")
         if load:
@@ -287,7 +304,7 @@ class Bench:
             self.save.update({top, f"source{side}_{tag}"})
             for n in range(1, SAMPLES + 1):
                 name = f"start_{side}_{tag}_{n}"
-                self.measures.append(f"meas tran {name} find v({top}) at={period_start(n) - 1e-9:.6e}")
+                self.measures.append(f"meas tran {name} find v({top}) at={period_start(n) - 1e-9:.9e}")
                 self.starts.append(name)
 
     def alternation(self):
@@ -300,9 +317,9 @@ class Bench:
             for side, level in (("p", levels[n][0]), ("n", levels[n][1])):
                 end = sampling_instant(n) - 1e-9
                 name = f"track_{side}_{n}"
-                self.measures.append(f"meas tran {name} find v(top{side}_alternation) at={end:.6e}")
+                self.measures.append(f"meas tran {name} find v(top{side}_alternation) at={end:.9e}")
                 held = f"held_{side}_{n}"
-                self.measures.append(f"meas tran {held} find v(top{side}_alternation) at={sampling_instant(n) + HOLD_DELAY:.6e}")
+                self.measures.append(f"meas tran {held} find v(top{side}_alternation) at={sampling_instant(n) + HOLD_DELAY:.9e}")
                 self.tracking.append((name, held, side, n, level))
 
     def sine(self):
@@ -338,7 +355,7 @@ class Bench:
             for when, label in ((before, "before"), (after, "after")):
                 for node, which in ((top, "top"), (f"in_{tag}", "in")):
                     name = f"ron_{i}_{label}_{which}"
-                    self.measures.append(f"meas tran {name} find v({node}) at={when:.6e}")
+                    self.measures.append(f"meas tran {name} find v({node}) at={when:.9e}")
                     names.append(name)
             self.ron.append((level, names))
 
@@ -358,15 +375,50 @@ class Bench:
             self.measures.append(f"meas tran {name} find i(vramp) when v(out_cap)={level} td={begin:.6e}")
             self.capacitance.append((level, name))
 
-    def startup(self):
+    def hold_droop(self):
+        self.lines.append("* hold droop, the input moves once the switch is open and the top plate holds")
+        opened = sampling_instant(0)
+        points = [(0.0, 0.0), (START, 0.0), (START + EDGE, self.vdd), (opened, self.vdd), (opened + EDGE, 0.0)]
+        self.lines.append(f"vlogic_droop logic_droop 0 {pwl(points)}")
+        move = opened + DROOP_MOVE
+        begin = opened + DROOP_BEGIN
+        for i, plate in enumerate(DROOP_PLATES):
+            for j, level in enumerate(DROOP_INPUTS):
+                tag = f"droop{i}{j}"
+                top = f"top_{tag}"
+                source = pwl([(0.0, 0.0), (INPUT_DELAY, 0.0), (INPUT_DELAY + 1e-9, plate),
+                              (move, plate), (move + DROOP_SLEW, level)])
+                self.lines.append(f"vsource_{tag} source_{tag} 0 {source}")
+                self.lines.append(f"rsource_{tag} source_{tag} in_{tag} 50")
+                self.switch(f"xswitch_{tag}", f"in_{tag}", top, f"sample_{tag}", logic="logic_droop")
+                bottoms = " ".join(["vref"] * len(UNITS))
+                self.lines.append(f"xdac_{tag} {top} {bottoms} cdac")
+                self.save.add(top)
+                names = []
+                for label, when in (("begin", begin), ("end", begin + DROOP_WINDOW)):
+                    name = f"{tag}_{label}"
+                    self.measures.append(f"meas tran {name} find v({top}) at={when:.9e}")
+                    names.append(name)
+                self.droop.append((plate, level, names))
+                if j == 0:
+                    # the held step once middle and the well are back at ground, before the input moves
+                    steps = []
+                    for label, when in (("tracked", opened - 1e-9), ("early", opened + HOLD_DELAY), ("settled", move - 1e-9)):
+                        name = f"{tag}_{label}"
+                        self.measures.append(f"meas tran {name} find v({top}) at={when:.9e}")
+                        steps.append(name)
+                    self.returns.append((plate, steps))
+        return begin + DROOP_WINDOW + 10e-9
+
+    def startup(self, ramp):
         """Power-up with sample high and with sample low, each at a low and a high input."""
         self.lines.append("* power-up")
-        ready = STARTUP_RAMP + STARTUP_WAIT
+        ready = ramp + STARTUP_WAIT
         first = ready + TRACK + STARTUP_WAIT
-        ramp = [(0.0, 0.0), (STARTUP_RAMP, self.vdd)]
+        rising = [(0.0, 0.0), (ramp, self.vdd)]
         # sample high through the ramp falls once, then one normal sample; sample low rises once before that sample
         edges = {
-            "high": ramp + [(ready, self.vdd), (ready + EDGE, 0.0)],
+            "high": rising + [(ready, self.vdd), (ready + EDGE, 0.0)],
             "low": [(0.0, 0.0), (ready, 0.0), (ready + EDGE, self.vdd), (ready + TRACK, self.vdd), (ready + TRACK + EDGE, 0.0)],
         }
         for state, points in edges.items():
@@ -377,7 +429,7 @@ class Bench:
                 tag = f"{state}{i}"
                 instance = f"xswitch_{tag}"
                 top = f"top_{tag}"
-                source = pwl([(0.0, 0.0), (STARTUP_RAMP, 0.0), (STARTUP_RAMP + 1e-9, level)])
+                source = pwl([(0.0, 0.0), (ramp, 0.0), (ramp + 1e-9, level)])
                 self.lines.append(f"vsource_{tag} source_{tag} 0 {source}")
                 self.lines.append(f"rsource_{tag} source_{tag} in_{tag} 50")
                 ports = self.switch(instance, f"in_{tag}", top, f"sample_{tag}", logic=logic)
@@ -386,11 +438,18 @@ class Bench:
                 self.watch(instance, ports, f"power-up, sample {state}")
                 self.save.add(top)
                 name = f"track_{tag}"
-                self.measures.append(f"meas tran {name} find v({top}) at={first + TRACK - 1e-9:.6e}")
+                self.measures.append(f"meas tran {name} find v({top}) at={first + TRACK - 1e-9:.9e}")
                 self.tracking.append((name, None, state, i, level))
-        return first + TRACK + STARTUP_TAIL
+        stop = first + TRACK + STARTUP_TAIL
+        if ramp > STEP * STARTUP_STEPS:
+            # long ramps take large steps; time points are forced every STEP from the end of the ramp on
+            count = int(round((stop - ramp) / STEP))
+            grid = [(ramp + k * STEP, k % 2 * 1e-3) for k in range(count + 1)]
+            self.lines.append(f"vgrid time_grid 0 {pwl([(0.0, 0.0)] + grid)}")
+            self.lines.append("rgrid time_grid 0 1meg")
+        return stop
 
-    def deck(self, title, corner, header, stop, ramp=RAMP):
+    def deck(self, title, corner, header, stop, ramp=RAMP, maximum=STEP):
         text = TEMPLATE.read_text()
         replacements = {
             "@TITLE@": title,
@@ -398,12 +457,11 @@ class Bench:
             "@HEADER@": str(header),
             "@NETLISTS@": str(NETLISTS),
             "@RAMP@": f"{ramp:.6e}",
-            "@START@": f"{START:.6e}",
-            "@TRACK@": f"{TRACK:.6e}",
-            "@PERIOD@": f"{PERIOD:.6e}",
             "@CIRCUIT@": "\n".join(self.lines),
             "@SAVE@": " ".join(sorted(self.save)),
             "@STOP@": f"{stop:.6e}",
+            "@STEP@": f"{STEP:.6e}",
+            "@MAXSTEP@": f"{maximum:.6e}",
             "@MEASURE@": "\n".join(self.measures),
         }
         for token, value in replacements.items():
@@ -458,12 +516,29 @@ def prepare(corner):
     return header, vdd, devices, folder
 
 
-def run_startup(corner):
+def startup_name(ramp):
+    return f"startup_{ramp * 1e6:g}us"
+
+
+def run_startup(corner, ramp):
     header, vdd, devices, folder = prepare(corner)
     bench = Bench(devices, vdd)
-    stop = bench.startup()
-    values, log = simulate(folder, "startup", bench.deck("Bootswitch power-up", corner, header, stop, STARTUP_RAMP))
+    stop = bench.startup(ramp)
+    maximum = max(STEP, ramp / STARTUP_STEPS)
+    text = bench.deck("Bootswitch power-up", corner, header, stop, ramp, maximum)
+    values, log = simulate(folder, startup_name(ramp), text)
     check_complete(values, [pair.key for pair in bench.pairs] + [track[0] for track in bench.tracking], log)
+    return corner, vdd, ramp, bench, values
+
+
+def run_droop(corner):
+    header, vdd, devices, folder = prepare(corner)
+    bench = Bench(devices, vdd)
+    stop = bench.hold_droop()
+    values, log = simulate(folder, "droop", bench.deck("Bootswitch hold droop", corner, header, stop))
+    expected = [name for _, _, names in bench.droop for name in names]
+    expected += [name for _, names in bench.returns for name in names]
+    check_complete(values, expected, log)
     return corner, vdd, bench, values
 
 
@@ -553,9 +628,46 @@ def report_pairs(bench, values, limit, count):
     return bool(over)
 
 
-def report_startup(corner, vdd, bench, values, count):
+def droop_figures(droop, values):
+    """Droop in mV/us of every plate and input, and the input-dependent part at each plate level."""
+    slopes = {}
+    for plate, level, (begin, end) in droop:
+        if begin not in values or end not in values:
+            raise StressError(f"no droop figure for the plate at {plate} V and the input at {level} V")
+        slope = (values[end] - values[begin]) / DROOP_WINDOW * 1e-3
+        if not math.isfinite(slope):
+            raise StressError(f"droop at the plate at {plate} V and the input at {level} V is not a number")
+        slopes[plate, level] = slope
+    low, high = min(DROOP_INPUTS), max(DROOP_INPUTS)
+    dependent = {}
+    for plate in sorted({plate for plate, _ in slopes}):
+        if (plate, low) not in slopes or (plate, high) not in slopes:
+            raise StressError(f"the plate at {plate} V lacks an input level")
+        dependent[plate] = slopes[plate, high] - slopes[plate, low]
+    return slopes, dependent
+
+
+def report_droop(corner, vdd, bench, values, count):
+    slopes, dependent = droop_figures(bench.droop, values)
+    print(f"hold droop at {corner}: vdd {vdd:.2f} V, top plate with its DAC half, over {DROOP_WINDOW * 1e6:.0f} us of hold")
+    print(f"  {'plate':>6} {'vin':>5} {'mV/us':>9}")
+    for (plate, level), slope in sorted(slopes.items()):
+        print(f"  {plate:6.2f} {level:5.2f} {slope:9.4f}")
+    for plate, (tracked, early, settled) in bench.returns:
+        print(f"  held step with vin at {plate:.2f} V: {(values[early] - values[tracked]) * 1e3:+.3f} mV after "
+              f"{HOLD_DELAY * 1e9:.0f} ns, {(values[settled] - values[tracked]) * 1e3:+.3f} mV after {DROOP_MOVE * 1e9:.0f} ns")
+    failed = False
+    for plate, part in dependent.items():
+        miss = abs(part) > DROOP_LIMIT
+        failed |= miss
+        print(f"  input-dependent part at the plate at {plate:.2f} V: {part:+.4f} mV/us, limit {DROOP_LIMIT} mV/us"
+              f"{'  misses' if miss else ''}")
+    return failed
+
+
+def report_startup(corner, vdd, ramp, bench, values, count):
     limit = vdd + MARGIN
-    print(f"power-up at {corner}: vdd {vdd:.2f} V in {STARTUP_RAMP * 1e9:.0f} ns, stress limit {limit:.2f} V")
+    print(f"power-up at {corner}: vdd {vdd:.2f} V in {ramp * 1e6:g} us, stress limit {limit:.2f} V")
     failed = report_pairs(bench, values, limit, count)
     for name, _, state, _, level in bench.tracking:
         error = values[name] - level
@@ -576,11 +688,12 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     corners = arguments.corner or list(DEFAULT_CORNERS)
     startups = [corner for corner in arguments.startup or STARTUP_CORNERS if corner != "none"]
-    runs = [(corner, run_corner, report) for corner in corners]
-    runs += [(corner, run_startup, report_startup) for corner in startups]
+    runs = [(corner, (run_startup, corner, ramp), report_startup) for ramp in reversed(STARTUP_RAMPS) for corner in startups]
+    runs += [(corner, (run_corner, corner), report) for corner in corners]
+    runs += [(corner, (run_droop, corner), report_droop) for corner in corners]
     failed = False
     with ThreadPoolExecutor(max_workers=2) as pool:
-        jobs = [pool.submit(run, corner) for corner, run, _ in runs]
+        jobs = [pool.submit(*call) for _, call, _ in runs]
         for (corner, _, show), job in zip(runs, jobs):
             try:
                 result = job.result()

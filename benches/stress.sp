@@ -11,16 +11,13 @@ vreference reference 0 {vref}
 rreference reference vref 10
 xdecouple vref 0 cap_cmim w=57.7e-6 l=57.7e-6 m=4
 
-* sample from the sequencer
-vsample sample_logic 0 pulse(0 {vdd} @START@ 0.2n 0.2n @TRACK@ @PERIOD@)
-
 @CIRCUIT@
 
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
 save @SAVE@
-tran 1n @STOP@
+tran @STEP@ @STOP@ 0 @MAXSTEP@
 @MEASURE@
 quit
 .endc

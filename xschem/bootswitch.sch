@@ -168,18 +168,18 @@ C {lab_pin.sym} 1220 1500 0 0 {name=l118 lab=boost_b}
 C {lab_pin.sym} 1260 1530 0 0 {name=l119 lab=bottom}
 C {lab_pin.sym} 1260 1500 0 0 {name=l120 lab=vdd}
 T {slow, keepers follow the well} 1180 1560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 1800 0 0 {name=M31 l=1u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 1800 0 0 {name=M31 l=1u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 1770 0 0 {name=l121 lab=bottom}
 C {lab_pin.sym} 180 1800 0 0 {name=l122 lab=discharge}
 C {lab_pin.sym} 220 1830 0 0 {name=l123 lab=vss}
 C {lab_pin.sym} 220 1800 0 0 {name=l124 lab=vss}
-T {slow, keepers follow the well} 140 1860 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 460 1800 0 0 {name=M32 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 480 1770 0 0 {name=l125 lab=vout}
+T {holds the well in hold, still slow enough for the keepers} 140 1860 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 460 1800 0 0 {name=M32 l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 480 1770 0 0 {name=l125 lab=middle}
 C {lab_pin.sym} 440 1800 0 0 {name=l126 lab=gate}
 C {lab_pin.sym} 480 1830 0 0 {name=l127 lab=vin}
 C {lab_pin.sym} 480 1800 0 0 {name=l128 lab=bottom}
-T {ron 333 ohm at slow, drain kept small} 400 1860 0 0 0.2 0.2 {}
+T {input half, 6 um so the pair stays near 400 ohm at 1.08 V} 400 1860 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 720 1800 0 0 {name=M33 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 740 1770 0 0 {name=l129 lab=top}
 C {lab_pin.sym} 700 1800 0 0 {name=l130 lab=control}
@@ -213,7 +213,7 @@ T {slow recharge, keepers follow} 400 2160 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 720 2100 0 0 {name=C1 model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 720 2070 0 0 {name=l149 lab=top}
 C {lab_pin.sym} 720 2130 0 0 {name=l150 lab=bottom}
-T {150 fF against about 20 fF on the gate} 660 2160 0 0 0.2 0.2 {}
+T {150 fF against about 30 fF on the gate} 660 2160 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 980 2100 0 0 {name=C2 model=cap_cmim w=6.5e-6 l=8.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 980 2070 0 0 {name=l151 lab=control}
 C {lab_pin.sym} 980 2130 0 0 {name=l152 lab=kick}
@@ -222,10 +222,10 @@ C {sg13g2_pr/cap_cmim.sym} 1240 2100 0 0 {name=C3 model=cap_cmim w=8e-6 l=8e-6 m
 C {lab_pin.sym} 1240 2070 0 0 {name=l153 lab=vss}
 C {lab_pin.sym} 1240 2130 0 0 {name=l154 lab=bottom}
 T {holds the well during the kick} 1180 2160 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 200 2400 0 0 {name=C4 model=cap_cmim w=3.2e-6 l=3.2e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 200 2400 0 0 {name=C4 model=cap_cmim w=4.2e-6 l=4.2e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 200 2370 0 0 {name=l155 lab=bottom}
 C {lab_pin.sym} 200 2430 0 0 {name=l156 lab=delay1}
-T {cancels the kick on the well} 140 2460 0 0 0.2 0.2 {}
+T {cancels the kick on the well, sized for both halves} 140 2460 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 460 2400 0 0 {name=C5 model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 460 2370 0 0 {name=l157 lab=vss}
 C {lab_pin.sym} 460 2430 0 0 {name=l158 lab=timer}
@@ -279,11 +279,35 @@ C {lab_pin.sym} 980 2940 0 0 {name=l181 lab=bottom}
 C {lab_pin.sym} 980 3000 0 0 {name=l182 lab=vdd}
 C {lab_pin.sym} 980 3060 0 0 {name=l183 lab=vss}
 T {isolated well of m32 m34 m36, l and w at the outer edge of the n-ring} 920 3060 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 3300 0 0 {name=M38 l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 3270 0 0 {name=l184 lab=vout}
+C {lab_pin.sym} 180 3300 0 0 {name=l185 lab=gate}
+C {lab_pin.sym} 220 3330 0 0 {name=l186 lab=middle}
+C {lab_pin.sym} 220 3300 0 0 {name=l187 lab=bottom}
+T {output half, its drain is the off capacitance at vout} 140 3360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 460 3300 0 0 {name=M39 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 480 3270 0 0 {name=l188 lab=middle}
+C {lab_pin.sym} 440 3300 0 0 {name=l189 lab=hold}
+C {lab_pin.sym} 480 3330 0 0 {name=l190 lab=bottom}
+C {lab_pin.sym} 480 3300 0 0 {name=l191 lab=bottom}
+T {middle to the well from the fall of sample, off before the gate rises} 400 3360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 980 3300 0 0 {name=M41 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1000 3270 0 0 {name=l196 lab=kick}
+C {lab_pin.sym} 960 3300 0 0 {name=l197 lab=kick}
+C {lab_pin.sym} 1000 3330 0 0 {name=l198 lab=control}
+C {lab_pin.sym} 1000 3300 0 0 {name=l199 lab=kick}
+T {diode from kick, clears the latch in hold at any ramp, 0.5 um long to beat m36 and no more} 920 3360 0 0 0.2 0.2 {}
+C {sg13g2_pr/isolbox.sym} 1240 3300 0 0 {name=D2 model=isolbox w=4u l=4u spiceprefix=X}
+C {lab_pin.sym} 1240 3240 0 0 {name=l200 lab=kick}
+C {lab_pin.sym} 1240 3300 0 0 {name=l201 lab=vdd}
+C {lab_pin.sym} 1240 3360 0 0 {name=l202 lab=vss}
+T {isolated well of m41 at kick, since control rises above kick} 1180 3360 0 0 0.2 0.2 {}
 C {ipin.sym} -200 -200 0 0 {name=p1 lab=vin}
 C {opin.sym} -200 -160 0 0 {name=p2 lab=vout}
 C {ipin.sym} -200 -120 0 0 {name=p3 lab=sample}
 C {iopin.sym} -200 -80 0 0 {name=p4 lab=vdd}
 C {iopin.sym} -200 -40 0 0 {name=p5 lab=vss}
 T {bottom follows vin through m29 m30 while boosted and returns to vss through m31} -300 -400 0 0 0.25 0.25 {}
+T {middle joins the well in hold, so the input leaks into the well and not onto vout} -300 -490 0 0 0.25 0.25 {}
 T {boost starts about 20 ns after sample rises, before that m32 with its gate near vdd and m28 bring vout near vin} -300 -430 0 0 0.25 0.25 {}
 T {control is moved only through c2, a device to vss on a node of the floating well would see vin + vdd} -300 -460 0 0 0.25 0.25 {}
