@@ -140,17 +140,25 @@ proc draw_bootswitch {} {
         {{xm21 sg13_lv_nmos 0.3 0.13 delay4 boost_b vss vss} {xm20 sg13_lv_pmos 0.5 0.13 delay4 boost_b vdd vdd}}
         {{xm23 sg13_lv_nmos 0.3 0.13 discharge delay4 vss vss} {xm22 sg13_lv_pmos 0.5 0.13 discharge delay4 vdd vdd}}
         {{xm29 sg13_lv_nmos 0.15 1 vin boost bottom vss} {xm24 sg13_lv_pmos 1.5 0.13 direct_b ready vdd vdd}}
-        {{xm31 sg13_lv_nmos 0.15 1 bottom discharge vss vss} {xm25 sg13_lv_pmos 1.5 0.13 direct_b boost_b vdd vdd}}
+        {{xm31 sg13_lv_nmos 0.3 1 bottom discharge vss vss} {xm25 sg13_lv_pmos 1.5 0.13 direct_b boost_b vdd vdd}}
         {{} {xm30 sg13_lv_pmos 0.15 1 bottom boost_b vin vdd}}
         {{} {xm28 sg13_lv_pmos 1 0.13 vout direct_b vin vdd}}
         {{} {}}
         {{xm36 sg13_lv_nmos 0.3 1 control gate bottom bottom} {xm35 sg13_lv_pmos 0.3 0.5 control gate top top}}
         {{xm34 sg13_lv_nmos 2 0.13 gate control bottom bottom} {xm33 sg13_lv_pmos 2 0.13 gate control top top}}
-        {{xm32 sg13_lv_nmos 3 0.13 vout gate vin bottom} {xm37 sg13_lv_pmos 0.3 1 top gate vdd top}}
+        {{xm32 sg13_lv_nmos 6 0.13 middle gate vin bottom} {xm37 sg13_lv_pmos 0.3 1 top gate vdd top}}
+        {{xm39 sg13_lv_nmos 0.3 0.13 middle hold bottom bottom} {}}
+        {{xm38 sg13_lv_nmos 6 0.13 vout gate middle bottom} {}}
+        {{xm41 sg13_lv_nmos 0.3 0.5 kick kick control kick} {}}
     }
     # isolboxes by column: first, last, p-well net
-    set isolboxes {{18 20 bottom}}
+    set isolboxes {{18 22 bottom} {23 23 kick}}
     set topwell {18 20}
+    set boxed {}
+    foreach box $isolboxes {
+        lassign $box first last
+        for {set c $first} {$c <= $last} {incr c} {lappend boxed $c}
+    }
 
     set pitch 0.6
     set gap 0.7
@@ -247,9 +255,16 @@ proc draw_bootswitch {} {
     lappend reach(sample,B) [lindex $gaps 0]
 
     # feedthroughs in the gaps between columns, for nets on more than one channel and for vss in B
+    # the long nets of the switch's core keep the gaps after these columns, which the capacitors above
+    # are placed against; the others take the free gap nearest their middle
+    set fixed {hold 0 kick 3 vss 8 vin 9 bottom 16 vout 17 control 18 gate 19}
     set free [lrange $gaps 1 end-1]
+    dict for {net column} $fixed {
+        set free [lsearch -all -inline -not -exact $free [lindex $gaps [expr {$column + 1}]]]
+    }
     set through {}
     set nets [lsort -unique [lmap key [array names reach] {lindex [split $key ,] 0}]]
+    set nets [concat [dict keys $fixed] [lmap net $nets {expr {[dict exists $fixed $net] ? [continue] : $net}}]]
     foreach net $nets {
         set channels [lsort [lmap key [array names reach $net,*] {lindex [split $key ,] 1}]]
         if {[llength $channels] < 2 && $net ne "vss"} continue
@@ -257,8 +272,12 @@ proc draw_bootswitch {} {
         foreach channel $channels {lappend xs {*}$reach($net,$channel)}
         set mean [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2.0}]
         set best {}
-        foreach candidate $free {
-            if {$best eq {} || abs($candidate - $mean) < abs($best - $mean)} {set best $candidate}
+        if {[dict exists $fixed $net]} {
+            set best [lindex $gaps [expr {[dict get $fixed $net] + 1}]]
+        } else {
+            foreach candidate $free {
+                if {$best eq {} || abs($candidate - $mean) < abs($best - $mean)} {set best $candidate}
+            }
         }
         set free [lsearch -all -inline -not -exact $free $best]
         dict set through $net $best
@@ -269,11 +288,11 @@ proc draw_bootswitch {} {
     set kick_x [expr {[lindex [lindex $place 17] 0] + 2.6}]
     lappend reach(kick,B) $kick_x
 
-    # delay1 reaches the free gap beside the well net, where c4 takes it up to metal5
+    # delay1 reaches the free gap nearest the well net on its left, where c4 takes it up to metal5
     set beside [dict get $through bottom]
     set spare {}
     foreach candidate $free {
-        if {$spare eq {} || abs($candidate - $beside) < abs($spare - $beside)} {set spare $candidate}
+        if {$candidate < $beside && ($spare eq {} || $candidate > $spare)} {set spare $candidate}
     }
     lappend reach(delay1,B) $spare
 
@@ -297,11 +316,10 @@ proc draw_bootswitch {} {
     set lift [expr {$ring + $inset + $strip + 0.5}]
     for {set c 0} {$c < [llength $columns]} {incr c} {
         lassign [lindex $columns $c] nmos pmos
-        set boxed [expr {$c >= 18}]
         if {$nmos ne {}} {
             select cell [lindex $nmos 0]
             set height [expr {[lindex [box values] 3] - [lindex [box values] 1]}]
-            if {$boxed} {set height [expr {$height + $lift + $inset + $ring}]}
+            if {$c in $boxed} {set height [expr {$height + $lift + $inset + $ring}]}
             set top_n [expr {max($top_n, $height)}]
         }
         if {$pmos ne {}} {
@@ -325,7 +343,7 @@ proc draw_bootswitch {} {
     # rows to their heights
     for {set c 0} {$c < [llength $columns]} {incr c} {
         lassign [lindex $columns $c] nmos pmos
-        foreach device [list $nmos $pmos] y [list [expr {$row_n + ($c >= 18 ? $lift : 0)}] $row_p] {
+        foreach device [list $nmos $pmos] y [list [expr {$row_n + ($c in $boxed ? $lift : 0)}] $row_p] {
             if {$device eq {}} continue
             set name [lindex $device 0]
             select cell $name
@@ -520,10 +538,19 @@ proc draw_bootswitch {} {
         sample 0 0.7 hold 1 1.5 delay1 0 1.5 delay2 1 1.5 delay3 0 1.5 ready 0 1.5
         boost_b 0 1.5 boost 1 1.5 delay4 0 1.0 direct_b 1 1.5 discharge 0 1.5
     }
+    set edge(0) -1e9
+    set edge(1) -1e9
+    set order {}
     foreach {net row offset} $small {
-        set x [expr {$net eq "sample" ? [lindex $gaps 0] : [dict get $through $net]}]
+        lappend order [list $net $row $offset [expr {$net eq "sample" ? [lindex $gaps 0] : [dict get $through $net]}]]
+    }
+    foreach item [lsort -real -index 3 $order] {
+        lassign $item net row offset x
         set y [expr {$row ? $high : $low}]
-        set left [expr {$x - $offset}]
+        # a plate that would come within 0.3 um of its neighbour moves right, as far as its via stack allows
+        set left [expr {max($x - $offset, min($edge($row) + 0.3, $x - 0.35))}]
+        if {$left < $edge($row) + 0.3} {error "small capacitor of $net overlaps its neighbour"}
+        set edge($row) [expr {$left + 3.0}]
         bootswitch_rect metal5 $left $y [expr {$left + 3.0}] [expr {$y + 3.0}]
         bootswitch_mim [expr {$left + 0.6}] [expr {$y + 0.6}] 1.8
         bootswitch_stack $x [expr {$y + 0.3}]
@@ -543,7 +570,8 @@ proc draw_bootswitch {} {
     bootswitch_stack $x0 $level(bottom,A)
     set c3 [list [expr {$x0 + 0.23}] 0.9]
     bootswitch_mim {*}$c3 8
-    set c1 [list [expr {$width - 10.6}] 0.9]
+    # c1 beside c3, under the riser of its top plate
+    set c1 [list [expr {[lindex $c3 0] + 8.94}] 0.9]
     bootswitch_mim {*}$c1 10 0.8
 
     # vss plane, landed on the vss feedthrough above the upper row of small capacitors
@@ -585,17 +613,18 @@ proc draw_bootswitch {} {
     bootswitch_rect metal6 $c2_x $c2_y [expr {$cx + 0.82}] [expr {$c2_y + $c2_h}]
 
     # c4 from delay1 at the spare gap to the well net at its feedthrough
+    set c4_size 4.2
     set y [expr {$row_p + 0.2}]
     bootswitch_via via1 $spare $level(delay1,B)
     bootswitch_rect metal2 [expr {$spare - 0.145}] $level(delay1,B) [expr {$spare + 0.145}] [expr {$y + 0.3}]
     bootswitch_stack $spare [expr {$y + 0.3}]
-    set c4 [list [expr {$spare - 3.85}] [expr {$y + 0.6}]]
-    bootswitch_rect metal5 [expr {[lindex $c4 0] - 0.6}] $y [expr {$spare + 0.35}] [expr {[lindex $c4 1] + 3.8}]
-    bootswitch_mim {*}$c4 3.2
-    set wy [expr {[lindex $c4 1] + 1.6}]
+    set c4 [list [expr {$spare - 0.65 - $c4_size}] [expr {$y + 0.6}]]
+    bootswitch_rect metal5 [expr {[lindex $c4 0] - 0.6}] $y [expr {$spare + 0.35}] [expr {[lindex $c4 1] + $c4_size + 0.6}]
+    bootswitch_mim {*}$c4 $c4_size
+    set wy [expr {[lindex $c4 1] + $c4_size / 2}]
     bootswitch_stack $x0 $wy
     bootswitch_topvia $x0 $wy
-    bootswitch_rect metal6 [lindex $c4 0] [lindex $c4 1] [expr {$x0 + 0.82}] [expr {[lindex $c4 1] + 3.2}]
+    bootswitch_rect metal6 [lindex $c4 0] [lindex $c4 1] [expr {$x0 + 0.82}] [expr {[lindex $c4 1] + $c4_size}]
 
     # pins on metal2 at the edges
     bootswitch_via via1 0.3 $level(vin,A)

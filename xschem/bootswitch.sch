@@ -274,7 +274,7 @@ C {sg13g2_pr/cap_cmim.sym} 720 3000 0 0 {name=C16 model=cap_cmim w=1.8e-6 l=1.8e
 C {lab_pin.sym} 720 2970 0 0 {name=l179 lab=vss}
 C {lab_pin.sym} 720 3030 0 0 {name=l180 lab=direct_b}
 T {limits the overshoot} 660 3060 0 0 0.2 0.2 {}
-C {sg13g2_pr/isolbox.sym} 980 3000 0 0 {name=D1 model=isolbox w=7.77u l=8.87u spiceprefix=X}
+C {sg13g2_pr/isolbox.sym} 980 3000 0 0 {name=D1 model=isolbox w=10.77u l=11.89u spiceprefix=X}
 C {lab_pin.sym} 980 2940 0 0 {name=l181 lab=bottom}
 C {lab_pin.sym} 980 3000 0 0 {name=l182 lab=vdd}
 C {lab_pin.sym} 980 3060 0 0 {name=l183 lab=vss}
@@ -297,7 +297,7 @@ C {lab_pin.sym} 960 3300 0 0 {name=l197 lab=kick}
 C {lab_pin.sym} 1000 3330 0 0 {name=l198 lab=control}
 C {lab_pin.sym} 1000 3300 0 0 {name=l199 lab=kick}
 T {diode from kick, clears the latch in hold at any ramp, 0.5 um long to beat m36 and no more} 920 3360 0 0 0.2 0.2 {}
-C {sg13g2_pr/isolbox.sym} 1240 3300 0 0 {name=D2 model=isolbox w=4u l=4u spiceprefix=X}
+C {sg13g2_pr/isolbox.sym} 1240 3300 0 0 {name=D2 model=isolbox w=5.07u l=4.48u spiceprefix=X}
 C {lab_pin.sym} 1240 3240 0 0 {name=l200 lab=kick}
 C {lab_pin.sym} 1240 3300 0 0 {name=l201 lab=vdd}
 C {lab_pin.sym} 1240 3360 0 0 {name=l202 lab=vss}
