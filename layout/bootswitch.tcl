@@ -151,8 +151,8 @@ proc draw_bootswitch {} {
         {{xm38 sg13_lv_nmos 6 0.13 vout gate middle bottom} {}}
         {{xm41 sg13_lv_nmos 0.3 0.5 kick kick control kick} {}}
     }
-    # isolboxes by column: first, last, p-well net
-    set isolboxes {{18 22 bottom} {23 23 kick}}
+    # isolboxes by column: first, last, p-well net, n-ring net
+    set isolboxes {{18 22 bottom vdd} {23 23 kick kick}}
     set topwell {18 20}
     set boxed {}
     foreach box $isolboxes {
@@ -447,7 +447,7 @@ proc draw_bootswitch {} {
     # isolboxes: hole, p-well tap, n-ring on every side, nBuLay 0.4 um inside the ring's outer edge,
     # the diode recognition layer over the ring as the kit's own isolbox draws it
     foreach box $isolboxes {
-        lassign $box first last net
+        lassign $box first last net ringnet
         set left [dict get $hole $first left]
         set right [dict get $hole $first right]
         set bottom [expr {$row_n + $ring}]
@@ -504,9 +504,13 @@ proc draw_bootswitch {} {
             }
         }
 
-        # n-ring to the vdd rail up its right side
-        bootswitch_via via1 $m2 [expr {$top + 0.3}]
-        bootswitch_rect metal2 [expr {$m2 - 0.1}] [expr {$top + 0.3}] [expr {$m2 + 0.1}] $rail_p
+        # n-ring to the vdd rail up its right side, or across to the p-well tap when both are on one net
+        if {$ringnet eq "vdd"} {
+            bootswitch_via via1 $m2 [expr {$top + 0.3}]
+            bootswitch_rect metal2 [expr {$m2 - 0.1}] [expr {$top + 0.3}] [expr {$m2 + 0.1}] $rail_p
+        } else {
+            bootswitch_rect metal1 [expr {$m1 - 0.15}] [expr {$tap + 0.06}] [expr {$left + $inset}] [expr {$tap + 0.36}]
+        }
     }
 
     # well at top over the pmos of the switch's latch, with its own tap strip

@@ -299,9 +299,9 @@ C {lab_pin.sym} 1000 3300 0 0 {name=l199 lab=kick}
 T {diode from kick, clears the latch in hold at any ramp, 0.5 um long to beat m36 and no more} 920 3360 0 0 0.2 0.2 {}
 C {sg13g2_pr/isolbox.sym} 1240 3300 0 0 {name=D2 model=isolbox w=5.07u l=4.48u spiceprefix=X}
 C {lab_pin.sym} 1240 3240 0 0 {name=l200 lab=kick}
-C {lab_pin.sym} 1240 3300 0 0 {name=l201 lab=vdd}
+C {lab_pin.sym} 1240 3300 0 0 {name=l201 lab=kick}
 C {lab_pin.sym} 1240 3360 0 0 {name=l202 lab=vss}
-T {isolated well of m41 at kick, since control rises above kick} 1180 3360 0 0 0.2 0.2 {}
+T {isolated well of m41 at kick, since control rises above kick; ring on kick too, so the inner junction never moves} 1180 3360 0 0 0.2 0.2 {}
 C {ipin.sym} -200 -200 0 0 {name=p1 lab=vin}
 C {opin.sym} -200 -160 0 0 {name=p2 lab=vout}
 C {ipin.sym} -200 -120 0 0 {name=p3 lab=sample}
