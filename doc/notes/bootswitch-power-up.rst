@@ -25,3 +25,5 @@ Three cures were tried and none is in the circuit:
 - The same device at the keeper's size, 0.3 um by 0.5 um. The power-up deck then passed at both corners with the 20 ns, 1 us and 10 us ramps, and so did the rest of the stress bench. But the operating point of the dc_linearity deck at the typical corner no longer converged (all nodes not a number, "trouble with" the isolbox junction dinner of the switch), for every size and hookup of the device that was tried, while the same deck without it converged. m38 was removed again.
 
 The power-up with sample low and a supply ramp slower than a few microseconds at the fast corner therefore remains open. It needs a state in hold that does not upset the operating point of the converter decks.
+
+The converter decks have since started every transient with uic from the unpowered circuit, and the keeper-sized diode is back in the circuit as m41, in an isolbox whose ring is also on kick (the note on the latch state in hold).
