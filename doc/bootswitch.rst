@@ -210,7 +210,7 @@ dc_linearity was run on the extracted front end with the split switch (``signoff
      - 0.4
      - 1.9671
 
-The limits are 2 LSB and 1.9 to 2.05 Vpp. At the slow corner the codes of five inputs equal those at the typical corner, and the -0.9 V input, the first conversion of the deck, gives 41 instead of 43. That conversion samples during the first tracking period after the 20 ns power-up, with sample high from the start, so the boot capacitor has not yet been charged in hold and kick has not fallen to set the latch. In a hand run of the same deck the n top plate stood at 0.9537 V at the end of that tracking period against 0.9500 V at vinn, while the p plate had settled. The single-device switch showed the same in a hand run of the deck of commit 23521cf, with the n plate at 0.9514 V, and gave codes 43, 231, 418, 605, 792 and 979 against 41, 230, 418, 605, 793 and 980 now. Every later sample of the deck tracks normally.
+The limits are 2 LSB and 1.9 to 2.05 Vpp. At the slow corner the codes of five inputs equal those at the typical corner, and the -0.9 V input, the first conversion of the deck, gives 41 instead of 43. That conversion samples during the first tracking period after the 20 ns power-up, with sample high from the start, so the boot capacitor has not yet been charged in hold and kick has not fallen to set the latch. In a hand run of the same deck the n top plate stood at 0.9537 V at the end of that tracking period against 0.9500 V at vinn, while the p plate had settled. The single-device switch showed the same in a hand run of the deck of commit 23521cf, with the n plate at 0.9514 V, and gave codes 43, 231, 418, 605, 792 and 979 against 41, 230, 418, 605, 793 and 980 now.
 
 Terminal stress
 ---------------
