@@ -123,8 +123,8 @@ proc draw_bootswitch {} {
     delete
 
     # columns left to right: name type w l drain gate source bulk, nmos row first;
-    # the empty column leaves room for c2 and c4 above and takes kick up to c2; the last three stand in the
-    # isolbox and the well at top
+    # the empty column leaves room for c2 and c4 above and takes kick up to c2; the next five stand in the
+    # switch's isolbox, the first three of them under the well at top, and the last in the kick diode's isolbox
     set columns {
         {{xm2 sg13_lv_nmos 0.3 0.13 hold sample vss vss} {xm1 sg13_lv_pmos 0.5 0.13 hold sample vdd vdd}}
         {{xm4 sg13_lv_nmos 0.3 0.13 ready hold vss vss} {xm3 sg13_lv_pmos 0.5 0.13 ready hold vdd vdd}}
