@@ -177,7 +177,7 @@ The droop deck samples the plate level (0.04 or 0.5 V) on a switch loaded by a D
      - -3.992, -3.952
      - 0.040
 
-The plate itself now falls at 85 C, by 1.2 mV/us at 0.04 V and 4.0 mV/us at 0.5 V. That is m38's subthreshold current from the plate into middle at ground. It follows the plate, which the DAC sets, and not the input. Both plates end a conversion within a few millivolts of each other, where their droops match. Early in a conversion the higher plate loses more, which changes the effective weight of the first capacitors in proportion to their size, the kind of error that the start-up calibration measures. With m39 taken out of the same netlist (middle left floating in hold) the input-dependent part at the fast corner was 0.448 and 0.292 mV/us, so the series pair alone does not cure the leak.
+The plate itself now falls at 85 C, by 1.2 mV/us at 0.04 V and 4.0 mV/us at 0.5 V. That is m38's subthreshold current from the plate into middle at ground. It follows the plate, which the DAC sets, and not the input. Both plates end a conversion within a few millivolts of each other, where their droops match. Early in a conversion the higher plate loses more, which changes the effective weight of the first capacitors in proportion to their size, the kind of error that the start-up calibration measures. With m39 taken out of the same netlist (middle left floating in hold) the input-dependent part at the fast corner was 0.448 and 0.292 mV/us, so the series pair alone does not cure the leak. The input-dependent part that remains at 1.08 V comes from m28, the PMOS from vin to vout, whose gate in hold stands only vdd - vin above its source. With m28 taken out of the netlist the figures at ff, 85 C, 1.08 V fell from 0.056 and 0.040 to 0.006 and 0.005 mV/us (droop deck run by hand on the netlist of 07f2ee1).
 
 middle returns from the input to ground with the well in hold and couples into the top plate. At the fast corner the held step 20 ns after sample falls, with the input at the plate level, is -5.09 mV at 0.04 V and -5.59 mV at 0.5 V, against -4.85 and -5.65 mV with m39 taken out, so the return of middle moves the plate by -0.23 and +0.06 mV. Between 20 and 100 ns the plate moves by 0.11 and 0.34 mV, which is the droop itself.
 

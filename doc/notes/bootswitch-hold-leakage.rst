@@ -14,6 +14,6 @@ Two earlier forms failed in the stress bench (worktree before commit f2da029):
 
 A series pair with middle left floating in hold is no cure either: with m39 taken out of the final netlist the input-dependent part at the fast corner was 0.448 and 0.292 mV/us at plates of 0.04 and 0.5 V.
 
-The single m39 on hold passes. With it, ``make stress`` on commit 07f2ee1 gives an input-dependent part of 0.005 and 0.004 mV/us at the fast corner and 0.056 and 0.040 mV/us at ff, 85 C, 1.08 V, at plates of 0.04 and 0.5 V. The plate now droops toward ground by 1.16 mV/us at 0.04 V and 3.99 mV/us at 0.5 V for either input. That is m38's own subthreshold current into the grounded middle. It follows the plate, which the DAC sets, and not the input.
+The single m39 on hold passes. With it, ``make stress`` on commit 07f2ee1 gives an input-dependent part of 0.005 and 0.004 mV/us at the fast corner and 0.056 and 0.040 mV/us at ff, 85 C, 1.08 V, at plates of 0.04 and 0.5 V. The plate now droops toward ground by 1.16 mV/us at 0.04 V and 3.99 mV/us at 0.5 V for either input. That is m38's own subthreshold current into the grounded middle. It follows the plate, which the DAC sets, and not the input. Most of the input-dependent part left at 1.08 V is m28, the PMOS from vin to vout for the unboosted start, whose gate in hold is only vdd - vin above the input. Without m28 the same deck gives 0.006 and 0.005 mV/us. m28 must stay on vout, because the unboosted start has to bring high inputs onto the plate before the boost.
 
 The larger gate load changed three other sizes. The gate now carries about 30 fF, so the boosted gate is about 0.82 vdd, and Ron with 1.0 V input rose to 406 ohm at ff, 85 C, 1.08 V and 435 ohm at the slow corner (limit 500 ohm). The turn-on kick pulled the well to -0.069 V at ff, 85 C, 1.08 V (1.149 V on m30 from drain to gate against 1.18 V), so c4 grew from 3.2 to 4.2 um a side. m31 doubled to 0.3 um, which holds the well twice as firmly in hold, and the stress bench still passes.
