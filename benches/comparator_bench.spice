@@ -1,9 +1,15 @@
 * bench environment of the comparator decisions
-* the switches sample vcm +- sampled/2 once, then the first evaluation decides against the
-* sign of the second: a 77-unit bottom plate of the side that must lose is pulled to vss
-* before it and returns to vref on the falling clock edge after it, as a conversion switches
+* the switches sample vcm +- sampled/2 once, and the clock runs as in cycles 4 to 6 of a conversion:
+* the measured evaluation in cycle 6 follows one on the residue of opposite sign in cycle 5
 
-.param step_p={first < 0 ? 1 : 0} step_n={first > 0 ? 1 : 0}
+* residue as a conversion leaves it before a decision near zero: below 0.14 V the late decisions
+* follow a step of c1 to c4, of which c4 (6 units, about 5.5 mV) is the largest; near 0.25 V d10
+* follows d11, whose residue is the step of c11 (496 units, about 455 mV); at 0.5 V no decision
+* comes before d11, and c8 (77 units, about 70 mV) keeps the opposite decision over 50 mV
+.param residue_c4={vcm < 0.14 ? 1 : 0}
+.param residue_c11={vcm >= 0.14 && vcm < 0.39 ? 1 : 0}
+.param residue_c8={vcm >= 0.39 ? 1 : 0}
+.param rise_p={first > 0 ? 1 : 0} rise_n={first < 0 ? 1 : 0}
 
 vsupply supply_source 0 {vdd}
 rsupply supply_source vdd 1
@@ -16,29 +22,47 @@ rinputp input_p vinp 50
 rinputn input_n vinn 50
 rtopp input_p topp 1g
 rtopn input_n topn 1g
-* 60 ns of tracking, so the switch has boosted and settled before it opens, as in a conversion
+
+* 60 ns of tracking, so the switch has boosted and settled before it opens, as in a conversion;
+* sample falls at 61.5 ns, the falling edge of cycle 3
 vsample sample_level 0 pulse(0 {vdd} 1n 1n 1n 59n 1)
 rsample sample_level sample_input 50
 xsample sample sample_input vdd vss sg13g2_buf_1
 
+* the residue capacitor's bottom plates sample at vss; the one of the side that must win cycle 5
+* rises to vref at 124 ns, 62.5 ns after sample falls like a conversion's first switching, and
+* falls back on the falling edge of cycle 5, as a conversion switches the higher side
+vc4p c4p_level 0 pulse({vdd*residue_c4} {vdd*residue_c4*(1-rise_p)} 123.5n 1n 1n 61.5n 1)
+rc4p c4p_level c4p_input 50
+xc4p c4p c4p_input vdd vss sg13g2_buf_1
+vc8p c8p_level 0 pulse({vdd*residue_c8} {vdd*residue_c8*(1-rise_p)} 123.5n 1n 1n 61.5n 1)
+rc8p c8p_level c8p_input 50
+xc8p c8p c8p_input vdd vss sg13g2_buf_1
+vc11p c11p_level 0 pulse({vdd*residue_c11} {vdd*residue_c11*(1-rise_p)} 123.5n 1n 1n 61.5n 1)
+rc11p c11p_level c11p_input 50
+xc11p c11p c11p_input vdd vss sg13g2_buf_1
+vc4n c4n_level 0 pulse({vdd*residue_c4} {vdd*residue_c4*(1-rise_n)} 123.5n 1n 1n 61.5n 1)
+rc4n c4n_level c4n_input 50
+xc4n c4n c4n_input vdd vss sg13g2_buf_1
+vc8n c8n_level 0 pulse({vdd*residue_c8} {vdd*residue_c8*(1-rise_n)} 123.5n 1n 1n 61.5n 1)
+rc8n c8n_level c8n_input 50
+xc8n c8n c8n_input vdd vss sg13g2_buf_1
+vc11n c11n_level 0 pulse({vdd*residue_c11} {vdd*residue_c11*(1-rise_n)} 123.5n 1n 1n 61.5n 1)
+rc11n c11n_level c11n_input 50
+xc11n c11n c11n_input vdd vss sg13g2_buf_1
+
 * dac halves behind their drivers
-vstepp stepp_level 0 pulse(0 {vdd*step_p} 63n 1n 1n 38n 1)
-rstepp stepp_level stepp_input 50
-xstepp stepp stepp_input vdd vss sg13g2_buf_1
-vstepn stepn_level 0 pulse(0 {vdd*step_n} 63n 1n 1n 38n 1)
-rstepn stepn_level stepn_input 50
-xstepn stepn stepn_input vdd vss sg13g2_buf_1
 vreference reference_source 0 {vref}
 rreference reference_source vref 10
-xdriverp vss vss vss stepp vss vss vss vss vss vss vss
+xdriverp c11p vss vss c8p vss vss vss c4p vss vss vss
 + botp10 botp9 botp8 botp7 botp6 botp5 botp4 botp3 botp2 botp1 botp0 vref vss dacdriver
 xdacp topp botp10 botp9 botp8 botp7 botp6 botp5 botp4 botp3 botp2 botp1 botp0 cdac
-xdrivern vss vss vss stepn vss vss vss vss vss vss vss
+xdrivern c11n vss vss c8n vss vss vss c4n vss vss vss
 + botn10 botn9 botn8 botn7 botn6 botn5 botn4 botn3 botn2 botn1 botn0 vref vss dacdriver
 xdacn topn botn10 botn9 botn8 botn7 botn6 botn5 botn4 botn3 botn2 botn1 botn0 cdac
 
-* evaluations at 70 ns and 132.5 ns
-vclock clock_source 0 pulse(0 {vdd} 70n 1n 1n 30.25n 62.5n)
+* high in cycles 5 and 6 only: 155.25 to 186.5 ns and 217.75 to 249 ns
+vclock clock_source 0 pulse(0 {vdd} 154.75n 1n 1n 30.25n 62.5n)
 rclock clock_source clock_input 50
 xclock compclk clock_input vdd vss sg13g2_buf_1
 

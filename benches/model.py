@@ -243,6 +243,7 @@ def offset_deck(common):
         "",
         "* 7 steps over +-2.5 mV after a negative decision, then 5 over +-0.5 mV after a positive one,",
         "* both to under 40 uV, because the difference of the two is the comparator's memory, which the calibration sees",
+        "* the first decision of each step is taken on the residue that a conversion leaves at this common mode",
         "let after_negative = 0",
         "let after_positive = 0",
         "let low = -2.5m",
@@ -259,11 +260,11 @@ def offset_deck(common):
         "    set middle = $&middle",
         "    alterparam sampled = $middle",
         "    reset",
-        "    tran 0.5n 151n",
-        "    meas tran early_p find v(compp) at=95n",
-        "    meas tran early_n find v(compn) at=95n",
-        "    meas tran high_p find v(compp) at=150n",
-        "    meas tran high_n find v(compn) at=150n",
+        "    tran 0.5n 236n 0 2n",
+        "    meas tran early_p find v(compp) at=185n",
+        "    meas tran early_n find v(compn) at=185n",
+        "    meas tran high_p find v(compp) at=235.25n",
+        "    meas tran high_n find v(compn) at=235.25n",
         "    let early = (early_p gt supply/2) - (early_n gt supply/2)",
         "    if early ne side",
         '      echo "Error: the first decision at $middle V does not have the sign of the step"',
@@ -298,7 +299,8 @@ def offset_deck(common):
         "  end",
         "  let side = side + 2",
         "end",
-        "print after_negative after_positive",
+        "let memory_mv = (after_negative - after_positive)*1e3",
+        "print after_negative after_positive memory_mv",
         ".endc",
         ".end",
     ]
@@ -435,8 +437,10 @@ def print_parameters(parameters):
             print(f"  tau {name} ns " + " ".join(f"{value * 1e9:.2f}" for value in parameters.tau[side, index]))
             print(f"  drift {name} uV " + " ".join(f"{value * 1e6:+.1f}" for value in parameters.drift[side, index]))
     for index, common in enumerate(parameters.commons):
+        memory = parameters.threshold[0, index] - parameters.threshold[1, index]
         print(f"common {common:.2f} V threshold after 0 {parameters.threshold[0, index] * 1e3:+.3f} mV "
-              f"after 1 {parameters.threshold[1, index] * 1e3:+.3f} mV noise {parameters.noise[index] * 1e6:.1f} uV")
+              f"after 1 {parameters.threshold[1, index] * 1e3:+.3f} mV memory {memory * 1e3:+.3f} mV "
+              f"noise {parameters.noise[index] * 1e6:.1f} uV")
 
 
 def agreement(modelled, transistor):
