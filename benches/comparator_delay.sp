@@ -72,9 +72,9 @@ if positive_ns > negative_ns
 end
 print positive_ns negative_ns decision_ns
 
-* memory: the threshold after each sign, searched between the two overdrives above, which
-* bound it when both decided right; 3 steps after a negative decision, then 2 over +-0.5 mV
-* around that threshold after a positive one, both to 0.25 mV
+* memory: the threshold after each sign, to 0.25 mV; after a negative decision 3 steps between
+* the two overdrives above, which bound it when both decided right, then after a positive one
+* 2 steps over the four cells from two below the first threshold's to one above it
 let searched = 1
 if $positive_right < 0
   let searched = 0
@@ -150,8 +150,9 @@ while side le 1
       echo "Error: threshold after a negative decision below the search range"
     end
     let after_negative = (low + high)/2
-    let low = after_negative - 0.5m
-    let high = after_negative + 0.5m
+    let cell = high - low
+    let low = low - 2*cell
+    let high = high + cell
     let steps = 2
   else
     if abs(low - window_low) lt 1u

@@ -9,8 +9,9 @@ comparator offset by threshold search
 set num_threads=1
 save compp compn
 
-* after a negative decision 7 steps over +-20 mV to 0.31 mV, then after a positive one
-* 2 steps over +-0.31 mV around that threshold to 0.16 mV
+* after a negative decision 7 steps over +-20 mV to 0.31 mV, then after a positive one 2 steps
+* over the four cells of that size from two below the first threshold's to one above it, so that
+* both thresholds lie on one grid and the memory is a whole number of cells
 let after_negative = 0
 let after_positive = 0
 let low = -20m
@@ -77,8 +78,9 @@ while side le 1
   end
   if side < 0
     let after_negative = (low + high)/2*1e3
-    let low = (low + high)/2 - 0.3125m
-    let high = low + 0.625m
+    let cell = high - low
+    let low = low - 2*cell
+    let high = high + cell
     let steps = 2
   else
     let after_positive = (low + high)/2*1e3
