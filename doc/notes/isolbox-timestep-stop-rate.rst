@@ -16,11 +16,13 @@ No time points are forced and no run is repeated, so the count is the raw rate o
      - ``make stop-rate`` on commit e6d81cf, started 2026-12-21 21:10 UTC, 14.5 minutes
      - 1 of 16 (seed 14)
      - 1627.730 ns, dinneredge of the positive switch's isolbox (``xcore.xfrontend.xiso0``)
-   * - the redesigned switch, with the well held firmly in hold
-     - not run yet
-     -
-     -
+   * - the redesigned switch (two halves with their middle on the well in hold, m31 at 0.3 um, the kick diode in its own isolbox)
+     - ``make stop-rate`` on commit a87935b, started 2026-12-21 21:52 UTC, 19.8 minutes
+     - 2 of 16 (seeds 1 and 14)
+     - 5815.270 ns and 3752.760 ns, dpwdnw dinneredge of the positive switch's isolbox (``xcore.xfrontend.xiso0``)
 
 The stop falls 2.73 ns after the rising clock edge at 1.625 us, at the onset of the comparator's regeneration, like every stop in the earlier trials. The fifteen other runs converted all six inputs into the decision words of ``signoff sim signoff/ikabin.toml dc_linearity --corner fast`` on the same netlists, in 2.6 to 3.0 minutes each with other simulations running beside them. An earlier version of the target, which shuffled the capacitor lines in the order of the build at hand without sorting them first (commit a576283, started 20:50 UTC), also stopped in 1 of 16 runs: seed 9 at 2565.250 ns (2.75 ns after a rising clock edge) in dinner of the same isolbox. The trials on one failing deck found 3 of 16 on another extraction, with seeds 0 to 15 and only the first 2.3 us of the deck. That sign-off run, on commit 23521cf with the capacitors in Magic's own order, ran to the end.
 
 All these figures come from the extracted front end with the schematic DAC and drivers.
+
+On the redesigned switch both stops again fall 2.77 ns after a rising clock edge, at the onset of the comparator's regeneration, in the isolbox of the positive switch, now at its p-well to deep n-well junction. One and two stops in sixteen cannot be told apart, so holding the well and the gate firmly in hold did not change the rate. The stop is numerical, at a moment when ngspice's Newton iterates run away, and not a floating well. The fourteen other runs converted all six inputs, in 2.9 to 3.5 minutes each.
