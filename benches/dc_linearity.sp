@@ -1,5 +1,7 @@
 dc_linearity
 * six dc inputs over +-90% of full scale, one conversion each, design weights
+* a lead-in conversion at the first level comes first, because the conversion right after a
+* power-up with sample high is taken before the boot capacitors have charged
 
 .include ../spice/ikabin_core.spice
 .include converter.spice
@@ -9,17 +11,17 @@ dc_linearity
 .param vcm=0.5
 .param level0=-0.9 level1=-0.54 level2=-0.18 level3=0.18 level4=0.54 level5=0.9
 .csparam level0={level0} level1={level1} level2={level2} level3={level3} level4={level4} level5={level5}
-vinp input_p 0 pwl(0 {vcm+level0/2} 1.005u {vcm+level0/2} 1.006u {vcm+level1/2} 2.005u {vcm+level1/2}
-+ 2.006u {vcm+level2/2} 3.005u {vcm+level2/2} 3.006u {vcm+level3/2} 4.005u {vcm+level3/2}
-+ 4.006u {vcm+level4/2} 5.005u {vcm+level4/2} 5.006u {vcm+level5/2})
-vinn input_n 0 pwl(0 {vcm-level0/2} 1.005u {vcm-level0/2} 1.006u {vcm-level1/2} 2.005u {vcm-level1/2}
-+ 2.006u {vcm-level2/2} 3.005u {vcm-level2/2} 3.006u {vcm-level3/2} 4.005u {vcm-level3/2}
-+ 4.006u {vcm-level4/2} 5.005u {vcm-level4/2} 5.006u {vcm-level5/2})
+vinp input_p 0 pwl(0 {vcm+level0/2} 2.005u {vcm+level0/2} 2.006u {vcm+level1/2} 3.005u {vcm+level1/2}
++ 3.006u {vcm+level2/2} 4.005u {vcm+level2/2} 4.006u {vcm+level3/2} 5.005u {vcm+level3/2}
++ 5.006u {vcm+level4/2} 6.005u {vcm+level4/2} 6.006u {vcm+level5/2})
+vinn input_n 0 pwl(0 {vcm-level0/2} 2.005u {vcm-level0/2} 2.006u {vcm-level1/2} 3.005u {vcm-level1/2}
++ 3.006u {vcm-level2/2} 4.005u {vcm-level2/2} 4.006u {vcm-level3/2} 5.005u {vcm-level3/2}
++ 5.006u {vcm-level4/2} 6.005u {vcm-level4/2} 6.006u {vcm-level5/2})
 
 .save v(vinp) v(vinn)
 .control
 set num_threads=1
-tran 10n 5.99u uic
+tran 10n 6.99u uic
 echo level 0 $&level0
 echo level 1 $&level1
 echo level 2 $&level2

@@ -21,7 +21,8 @@ SEQUENCER = ROOT / "build/rtl/sar_cosim.vvp"
 CONFIG = ROOT / "signoff/ikabin.toml"
 OUTPUT = ROOT / "build/stop_rate"
 SEEDS = range(1, 17)
-CONVERSIONS = 6
+# six inputs after one lead-in conversion
+CONVERSIONS = 7
 TIMEOUT = 3600
 
 STOP = re.compile(r"Timestep too small; time = ([-+0-9.eE]+)(?:, timestep = [-+0-9.eE]+)?(?:: trouble with (.*))?")

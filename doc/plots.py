@@ -10,6 +10,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
+from benches import dc_linearity
 from ikabin import measure
 
 RUNS = Path("build/signoff/ikabin/spec")
@@ -28,8 +29,7 @@ def dc_transfer():
     figure, (transfer, error) = plt.subplots(2, 1, figsize=(5.5, 5), sharex=True, height_ratios=(2, 1))
     for corner in CORNERS:
         text = log("dc_linearity", corner)
-        inputs = measure.levels(text)
-        codes = measure.output_codes(measure.decisions(text)[0])
+        inputs, codes = dc_linearity.measured(text)
         transfer.plot(inputs, codes, "o-", label=corner)
         error.plot(inputs, measure.endpoint_deviation(inputs, codes)[0], "o-", label=corner)
     transfer.set_ylabel("output code")

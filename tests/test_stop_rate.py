@@ -14,7 +14,7 @@ XISO0 a c vss isolbox l=8u w=7u
 .ends frontend
 """
 
-WORDS = "\n".join(f"decision 0000000000{index % 2}1 at {969.4 + 1000 * index:.3f} ns" for index in range(6))
+WORDS = "\n".join(f"decision 0000000000{index % 2}1 at {969.4 + 1000 * index:.3f} ns" for index in range(7))
 STOPPED = ("decision 000010001001 at 969.391 ns\n"
            "doAnalyses: TRAN:  Timestep too small; time = 1.69026e-06, timestep = 1.25e-19: "
            "trouble with dinner-instance d.xcore.xfrontend.xiso0.dinner\n"
@@ -46,10 +46,10 @@ def test_a_stopped_run_gives_its_time_and_element():
     assert where == "dinner-instance d.xcore.xfrontend.xiso0.dinner"
 
 
-def test_a_run_to_the_end_needs_all_six_conversions():
+def test_a_run_to_the_end_needs_all_seven_conversions():
     assert stop_rate.outcome(WORDS, 0) == ("finished", None, None)
     with pytest.raises(stop_rate.StopRateError):
-        stop_rate.outcome("\n".join(WORDS.splitlines()[:5]), 0)
+        stop_rate.outcome("\n".join(WORDS.splitlines()[:6]), 0)
 
 
 def test_other_failures_are_not_counted_as_stops():
@@ -67,7 +67,7 @@ def test_the_deck_is_dc_linearity_on_the_given_front_end(tmp_path):
     assert f".include {tmp_path / 'frontend.spice'}" in text
     assert ".option method=gear reltol=1e-4 xtrtol=7" in text
     assert "mos_ff" in text and ".temp 85" in text
-    assert "tran 10n 5.99u uic" in text
+    assert "tran 10n 6.99u uic" in text
     assert 'sim_args=["./sar_cosim.vvp"]' in text and "$ROOT" not in text
 
 
