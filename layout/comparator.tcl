@@ -174,6 +174,8 @@ proc draw_comparator {} {
     comparator_mos M17 sg13_lv_pmos 15.695 $yp 0.3 0.13 1 1
     comparator_mos M18 sg13_lv_pmos -19.345 $yp 1 0.13 1
     comparator_mos M20 sg13_lv_pmos 19.345 $yp 1 0.13 1 1
+    comparator_mos M23 sg13_lv_pmos -8.3 $yp 0.5 0.13 1
+    comparator_mos M24 sg13_lv_pmos 8.3 $yp 0.5 0.13 1 1
 
     # nmos row
     comparator_mos M1 sg13_lv_nmos -1.625 $yn 2 0.13 1
@@ -307,8 +309,30 @@ proc draw_comparator {} {
         comparator_drain $stage D0 $d2
         comparator_drain $stage D2 $d2
     }
-    comparator_track $d2 $device(M12,S) $device(M10,D2)
-    comparator_track $d2 $device(M11,D0) $device(M13,S)
+    comparator_track $d2 $device(M12,S) $device(M23,D)
+    comparator_track $d2 $device(M24,D) $device(M13,S)
+
+    # source equalizer: each latch source rises on metal3 to its own half, and the
+    # halves meet on metal3 across the axis; narrow pads, as the strips are 0.51 um apart
+    set equal_drain 18.6
+    set equal_mid 19.3
+    foreach name {M23 M24} {
+        set x $device($name,D)
+        comparator_via via2 $x $d2 0.13
+        comparator_rect metal3 [expr {$x - 0.13}] $d2 [expr {$x + 0.13}] $equal_drain
+        comparator_via via2 $x $equal_drain 0.13
+        comparator_drain $name D $equal_drain
+        comparator_drain $name S $equal_mid
+        comparator_via via2 $device($name,S) $equal_mid 0.13
+        comparator_gate $name $t1
+        comparator_rail_taps $name [expr {$yp + 0.05}]
+
+        # one well with the neighbours, whose wells come within 0.2 um
+        set side [expr {$device($name,x) < 0 ? -1 : 1}]
+        comparator_rect nwell [expr {$side * 6.9}] [expr {$yp - 1.885}] [expr {$side * 9.75}] [expr {$yp + 1.885}]
+    }
+    comparator_rect metal3 [expr {$device(M23,S) - 0.13}] [expr {$equal_mid - 0.2}] \
+        [expr {$device(M24,S) + 0.13}] [expr {$equal_mid + 0.2}]
 
     # latch_p on the left, latch_n its mirror image
     comparator_riser -17.52 $d1 $t4
