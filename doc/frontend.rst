@@ -35,6 +35,8 @@ The first stage is a PMOS pair (M6, M7, 16 x 0.2 um in four fingers) under a PMO
 
 The second stage is a latch of the StrongARM type. Its NMOS inputs M10 and M11 (16 x 1 um) are driven by the first-stage outputs, and the PMOS devices M16 and M17 hold both latch nodes at vdd in reset. The inputs have a 1 um channel, where the reverse short-channel effect lowers the threshold to about 0.25 V at the typical corner, so the latch trips while the input pair is still saturated at 0 V common mode. The cross-coupled pair M12 to M15 is 2 um wide because each latch node carries about 31 fF of wiring in the layout. The inverters M18 to M21 give outputs that are low in reset and drive the NOR2 latch that holds the decision.
 
+The sources of the cross-coupled NMOS pair (source_p under M12, source_n under M13) are joined in reset through M23 and M24, two 0.5 x 0.13 um PMOS devices in series with their gates on the clock. Without them, a decision on a large residue leaves the losing side's source undischarged, and at the slow corner the other one does not climb back to the same level within the reset, which moves the next threshold by about 3 mV with the sign of the previous decision. Both sources end the reset near 0.65 V at the slow corner, where a PMOS still conducts well. The note on the comparator's memory after a decision on a large residue gives the trials and figures.
+
 The tail and the reset devices are driven by two inverters of opposite skew. The tail inverter (M1, M2) switches at a lower clock level than the reset inverter (M3, M4), so the tail turns on before the reset lets go on a rising edge. This overlap lasts for one clock edge. It also gives the noise testbench a held clock level at which the tail is fully on while the reset conducts, as described below.
 
 Testbenches
@@ -54,11 +56,11 @@ comparator_offset
 Layout
 ------
 
-The front end is drawn by layout/frontend.tcl, which sources layout/comparator.tcl and layout/bootswitch.tcl, and is built by ``make layout`` into build/layout/frontend.gds. Every device comes from the kit's Magic generators, and the wiring is drawn as boxes by the scripts. The cell is 158.4 x 47.6 um (7537 um2 as the bounding box). The comparator (44.0 x 32.6 um) sits on the axis, switch xswitchp (54.2 x 24.5 um) to its left and xswitchn, its mirror image, to its right, each with its vout at the height of the comparator's input, so the two top-plate routes are mirror images of equal length. The ports are labelled on Metal3: vinp and vinn at the outer edges, topp and topn at the top edge above the two junctions, where the DAC halves attach, sample, compclk, compp and compn at the bottom edge, and vdd and vss as straps along the top and bottom.
+The front end is drawn by layout/frontend.tcl, which sources layout/comparator.tcl and layout/bootswitch.tcl, and is built by ``make layout`` into build/layout/frontend.gds. Every device comes from the kit's Magic generators, and the wiring is drawn as boxes by the scripts. The cell is 179.9 x 52.4 um (9426 um2 as the bounding box). The comparator (44.0 x 32.6 um) sits on the axis, switch xswitchp (54.2 x 24.5 um) to its left and xswitchn, its mirror image, to its right, each with its vout at the height of the comparator's input, so the two top-plate routes are mirror images of equal length. The ports are labelled on Metal3: vinp and vinn at the outer edges, topp and topn at the top edge above the two junctions, where the DAC halves attach, sample, compclk, compp and compn at the bottom edge, and vdd and vss as straps along the top and bottom.
 
 .. image:: frontend_layout.png
 
-The comparator has three rows, NMOS at the bottom, the input pair in the middle and PMOS on top, each device in its own guard ring. The input pair is one row of ten 4 um fingers in one diffusion: a dummy, M6, M6, M7, M7, M7, M7, M6, M6 and a dummy, so both centroids lie on the axis. The dummies have gate, source and drain on the tail (M22 in the schematic). M8/M9, M10/M11, M12/M13, M14/M15, M16/M17, M18 to M21 and C1/C2 are mirror images about the axis with their gates in the same direction. Each differential pair of tracks runs between vdd and vss shield tracks, so both halves see the same neighbours. The clock inverters and the tail M5 sit on the axis.
+The comparator has three rows, NMOS at the bottom, the input pair in the middle and PMOS on top, each device in its own guard ring. The input pair is one row of ten 4 um fingers in one diffusion: a dummy, M6, M6, M7, M7, M7, M7, M6, M6 and a dummy, so both centroids lie on the axis. The dummies have gate, source and drain on the tail (M22 in the schematic). M8/M9, M10/M11, M12/M13, M14/M15, M16/M17, M18 to M21, M23/M24 and C1/C2 are mirror images about the axis with their gates in the same direction. M23 and M24 sit in the PMOS row between M2 or M4 and M14 or M15, in one well with their neighbours. Each latch source rises to its own half on Metal3, and the two halves meet on Metal3 across the axis above the input pair. Each differential pair of tracks runs between vdd and vss shield tracks, so both halves see the same neighbours. The clock inverters and the tail M5 sit on the axis.
 
 The switch is one row of NMOS and one row of PMOS in columns, with m32, m34 and m36 in the isolated p-well of an isolbox of 8.87 x 7.77 um (outer edge of its n-ring) and m33, m35 and m37 in the n-well of top above it. Its capacitors lie on Metal5 and TopMetal1 over the devices.
 
@@ -108,7 +110,7 @@ The extracted figures come from the ``.ci/run`` of commit 2b64122 on a clean clo
      - -5.77 to 4.08 (worst at 0 V)
      - +-20
 
-The extracted noise is lower than the schematic's because the drawn latch nodes carry about 31 fF each, so the latch trips later and the first stage integrates longer. The same load makes the decision slower, most at 0.5 V common mode. The converter figures on the extracted front end are in the README's results table (dc_linearity 0.4 to 0.8 LSB, full scale 1.9671 to 1.9692 Vpp, SINAD 62.18 dB, 17.50 uW, ripple shift at most 0.159 LSB). On the schematic front end, dc_linearity at the slow corner stopped with "Timestep too small" in its transient, and the other converter benches were not rerun on the schematic after the last change of the switch. The front end covers 7537 um2 as its bounding box and carries 606.9 fF of wiring capacitance in the sign-off command's figure.
+The extracted noise is lower than the schematic's because the drawn latch nodes carry about 31 fF each, so the latch trips later and the first stage integrates longer. The same load makes the decision slower, most at 0.5 V common mode. The converter figures on the extracted front end are in the README's results table (dc_linearity 0.4 to 0.8 LSB, full scale 1.9671 to 1.9692 Vpp, SINAD 62.18 dB, 17.50 uW, ripple shift at most 0.159 LSB). On the schematic front end, dc_linearity at the slow corner stopped with "Timestep too small" in its transient, and the other converter benches were not rerun on the schematic after the last change of the switch. The front end covers 9426 um2 as its bounding box (build/layout/frontend.gds of commit f47a11e, the same as before M23 and M24) and carries 728.6 fF of wiring capacitance in the sign-off command's figure (``signoff run signoff/frontend.toml --only pex``, commit f47a11e), against 720.9 fF on the same sources without M23 and M24.
 
 Planted faults
 --------------

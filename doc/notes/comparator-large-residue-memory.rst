@@ -37,7 +37,37 @@ With a residue of 455 mV the input device of the losing side stays off, so that 
 
 In a conversion the error lies at d10 after d11 (and wherever a residue of several hundred millivolts comes before a decision near its threshold), where the redundancy of the DAC leaves about 40 units (37 mV) of margin, so the codes are not expected to suffer. The decision-time row, however, measures at 1 mV, within the memory.
 
-Status
-------
+Fix
+---
 
-Not fixed. The comparator schematic and layout were left as they are. A fix would keep both latch source nodes at the same level during the reset, for example by a reset device between them or to a fixed level, and would then be checked on comparator_delay at the slow corner at 0.25 V.
+Two PMOS devices, M23 and M24 (0.5 x 0.13 um each), now join source_p and source_n in series through a middle node (source_mid) while compclk is low. Their gates are on the clock and their wells on vdd. A PMOS suits the job because both nodes end the reset near 0.65 V at the slow corner, where it still has about 0.65 V of gate drive and an NMOS on reset_gate would have little. In trials by hand with ngspice on the comparator_delay deck and the extracted front end of commit a87935b, with the devices and 3 fF of estimated wiring on each node added to its netlist (slow corner, 0.25 V, after a positive decision), two NMOS halves on reset_gate left 0.6 mV between the nodes at the start of the measured evaluation, while the two PMOS halves and a full transmission gate both left less than 0.1 mV. The PMOS halves were taken, as they need no route to reset_gate in the layout.
+
+The two halves are mirror images about the comparator's axis, in the gap of the PMOS row between M2 or M4 and M14 or M15, and share one well with their neighbours. Each latch source rises on Metal3 from its own track below the NMOS row to its own half, and the two halves meet on Metal3 across the axis above the input pair. The added wiring raises source_p and source_n from 3.5 to 6.3 fF each, and the front end's wiring from 720.9 to 728.6 fF.
+
+Results after the fix
+---------------------
+
+The figures below come from the extracted front end, with the other blocks from their schematics. Before is the worktree at commit a87935b and after is commit f47a11e.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Before
+     - After
+   * - comparator_delay, slow, 0 / 0.25 / 0.5 V (ns)
+     - 3.98 / 29.86 (wrong) / 29.86 (wrong)
+     - 3.99 / 4.58 / 29.86 (wrong)
+   * - memory_mv of comparator_delay, slow, 0.25 V
+     - not searched (wrong decision)
+     - 0 (to 0.25 mV)
+   * - comparator_delay, fast, 0 / 0.25 / 0.5 V (ns)
+     - 2.21 / 2.33 / 2.73
+     - 2.23 / 2.35 / 2.76
+   * - threshold after a 0 and after a 1, slow, 0.25 V, c11
+     - +1.484 and -1.672 mV, memory 3.16 mV
+     - -0.109 and -0.109 mV, memory 0 (to 31 uV)
+
+The first three rows come from ``signoff sim signoff/ikabin.toml comparator_delay --corner slow`` and the same at ``--corner fast``. At the fast corner the deck gives no row value at 0 and 0.25 V before and after, because of its threshold search (the note on the threshold search of the decision-time testbench at the fast corner), and prints a memory of 0 at 0.5 V. The last row comes from the same deck run by hand with ngspice on the netlists of those runs, with both searches over plus and minus 8 mV in 9 steps (to 31 uV) and the check of the decisions at 1 mV skipped.
+
+The wrong decision at 0.5 V that remains is not a memory. Both polarities there see the same shift of the held difference, which is already present while the switches track, before the first clock edge. It is described in the note on the held offset at 0.5 V in the comparator decision-time testbench.
