@@ -112,6 +112,38 @@ The extracted figures come from the ``.ci/run`` of commit 2b64122 on a clean clo
 
 The extracted noise is lower than the schematic's because the drawn latch nodes carry about 31 fF each, so the latch trips later and the first stage integrates longer. The same load makes the decision slower, most at 0.5 V common mode. The converter figures on the extracted front end are in the README's results table (dc_linearity 0.4 to 0.8 LSB, full scale 1.9671 to 1.9692 Vpp, SINAD 62.18 dB, 17.50 uW, ripple shift at most 0.159 LSB). On the schematic front end, dc_linearity at the slow corner stopped with "Timestep too small" in its transient, and the other converter benches were not rerun on the schematic after the last change of the switch. The front end covers 9426 um2 as its bounding box (build/layout/frontend.gds of commit f47a11e, the same as before M23 and M24) and carries 728.6 fF of wiring capacitance in the sign-off command's figure (``signoff run signoff/frontend.toml --only pex``, commit f47a11e), against 720.9 fF on the same sources without M23 and M24.
 
+The runs below were made on the extracted front end of commit f47a11e, which added M23 and M24, with ``signoff sim signoff/ikabin.toml BENCH --corner CORNER`` (comparator_offset with ``--samples 2``) and ``signoff sim signoff/frontend.toml comparator_noise --corner fast``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Corner
+     - Extracted, vcm 0 / 0.25 / 0.5 V
+     - Limit
+   * - decision_ns
+     - slow
+     - 3.99 / 4.58 / 29.86 (wrong decision)
+     - 10
+   * - decision_ns
+     - typical
+     - 2.80 / 3.06 / 4.00
+     - 10
+   * - decision_ns
+     - fast
+     - 2.23 / 2.35 / 2.76, no row value at 0 and 0.25 V
+     - 10
+   * - noise_uv (front end alone)
+     - fast
+     - 217.2 / 193.7 / 193.3
+     - 400
+   * - offset_mv of two mismatch samples
+     - typical
+     - -2.03 and no value / -2.03 and 0.78 / 0.78 and no value
+     - +-20
+
+The wrong decision at 0.5 V at the slow corner comes from a held offset of the top plates that is present while the switches track (the note on the held offset at 0.5 V in the comparator decision-time testbench). At the fast corner comparator_delay decides right at all three common modes, but its threshold search stops at 0 and 0.25 V (the note on the threshold search of the decision-time testbench at the fast corner). Of the two offset samples, one at 0 V stopped with "Timestep too small" at the isolbox of a switch, and one at 0.5 V stopped where its second search found the threshold one cell above the first, the same limit of the search window. The same offset run on the front end without M23 and M24 also gave no value for two of its six runs, both at 0.25 V.
+
 Planted faults
 --------------
 

@@ -61,6 +61,9 @@ The figures below come from the extracted front end, with the other blocks from 
    * - memory_mv of comparator_delay, slow, 0.25 V
      - not searched (wrong decision)
      - 0 (to 0.25 mV)
+   * - comparator_delay, typical, 0 / 0.25 / 0.5 V (ns)
+     - 2.76 / 3.02 / 3.96
+     - 2.80 / 3.06 / 4.00
    * - comparator_delay, fast, 0 / 0.25 / 0.5 V (ns)
      - 2.21 / 2.33 / 2.73
      - 2.23 / 2.35 / 2.76
@@ -68,6 +71,6 @@ The figures below come from the extracted front end, with the other blocks from 
      - +1.484 and -1.672 mV, memory 3.16 mV
      - -0.109 and -0.109 mV, memory 0 (to 31 uV)
 
-The first three rows come from ``signoff sim signoff/ikabin.toml comparator_delay --corner slow`` and the same at ``--corner fast``. At the fast corner the deck gives no row value at 0 and 0.25 V before and after, because of its threshold search (the note on the threshold search of the decision-time testbench at the fast corner), and prints a memory of 0 at 0.5 V. The last row comes from the same deck run by hand with ngspice on the netlists of those runs, with both searches over plus and minus 8 mV in 9 steps (to 31 uV) and the check of the decisions at 1 mV skipped.
+The first four rows come from ``signoff sim signoff/ikabin.toml comparator_delay --corner slow`` and the same at ``--corner typical`` and ``--corner fast``. The typical corner prints a memory of 0 at all three common modes before and after. At the fast corner the deck gives no row value at 0 and 0.25 V before and after, because of its threshold search (the note on the threshold search of the decision-time testbench at the fast corner), and prints a memory of 0 at 0.5 V. The last row comes from the same deck run by hand with ngspice on the netlists of those runs, with both searches over plus and minus 8 mV in 9 steps (to 31 uV) and the check of the decisions at 1 mV skipped.
 
 The wrong decision at 0.5 V that remains is not a memory. Both polarities there see the same shift of the held difference, which is already present while the switches track, before the first clock edge. It is described in the note on the held offset at 0.5 V in the comparator decision-time testbench.
