@@ -312,8 +312,8 @@ proc draw_comparator {} {
     comparator_track $d2 $device(M12,S) $device(M23,D)
     comparator_track $d2 $device(M24,D) $device(M13,S)
 
-    # source equalizer: each latch source rises on metal3 to its own half, and the
-    # halves meet on metal3 across the axis; narrow pads, as the strips are 0.51 um apart
+    # source equalizer, each latch source on metal3 to its own half, the halves joined across the axis
+    # narrow via pads, because the two strips of each half are only 0.51 um apart
     set equal_drain 18.6
     set equal_mid 19.3
     foreach name {M23 M24} {

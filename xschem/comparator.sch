@@ -159,8 +159,8 @@ C {lab_pin.sym} 1020 -530 0 1 {name=l94 sig_type=std_logic lab=source_p}
 C {lab_pin.sym} 1020 -470 0 1 {name=l95 sig_type=std_logic lab=source_mid}
 C {lab_pin.sym} 980 -500 0 0 {name=l96 sig_type=std_logic lab=clk}
 C {lab_pin.sym} 1020 -500 0 1 {name=l97 sig_type=std_logic lab=vdd}
-T {equalizer, joins the latch sources in reset whatever the last decision was;
-pmos, as they end the reset near 0.65 V, and small to keep their load light} 1060 -460 0 0 0.2 0.2 {}
+T {joins the latch sources in reset after either decision,
+pmos because both end the reset near 0.65 V, small for a light load} 1060 -460 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -500 0 0 {name=M24 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1320 -530 0 1 {name=l98 sig_type=std_logic lab=source_n}
 C {lab_pin.sym} 1320 -470 0 1 {name=l99 sig_type=std_logic lab=source_mid}
