@@ -6,9 +6,9 @@ comparator_delay at the slow corner decides wrong at 0.5 V common mode with a ne
 Cause
 -----
 
-The wrong decision is not a memory of the previous decision. The top plates of the extracted front end do not track their inputs while sample is high. In a run by hand of the same deck at the slow corner and 0.5 V (extracted front end, commit a87935b), topp sits 3.9 mV and topn 2.5 mV above their inputs from 20 to 40 ns, while no current flows in the 50 ohm source resistors. The held difference is therefore 1.43 mV above the sampled one at both polarities, and still 1.26 to 1.29 mV above it just before the measured evaluation at 217 ns. A sampled -1 mV then reaches the comparator as about +0.3 mV. The schematic front end tracks within 0.12 mV on each plate in the same run.
+The wrong decision is not a memory of the previous decision. The top plates of the extracted front end are never sampled in this run. In a run by hand of the same deck at the slow corner and 0.5 V (extracted front end, commit a87935b), the gates of the NMOS halves of both switches reach only 0.84 V while sample is high, below vdd and far below the input plus vdd that the bootstrap should give. The middles of the halves stay at 0.43 to 0.45 V, so the halves stay off. The top plates keep the levels of the deck's operating point, where the 1 G resistors meet the leakage of the switches, 3.9 mV (topp) and 2.5 mV (topn) above their inputs, and no current flows in the 50 ohm source resistors. The held difference is therefore 1.43 mV above the sampled one at both polarities, and still 1.26 to 1.29 mV above it just before the measured evaluation at 217 ns. A sampled -1 mV then reaches the comparator as about +0.3 mV. The schematic front end tracks within 0.12 mV on each plate in the same run.
 
-The offset is present before the comparator's first clock edge, so it lies in the sampling switches or their extracted wiring and not in the comparator. It was not traced further here.
+The fault lies in the extracted sampling switches and not in the comparator. The deck starts from its operating point with sample low for the first nanosecond, and why the bootstrap does not lift the gates from there was not traced here.
 
 Status
 ------
