@@ -6,11 +6,13 @@ comparator_delay at the slow corner decides wrong at 0.5 V common mode with a ne
 Cause
 -----
 
-The wrong decision is not a memory of the previous decision. The top plates of the extracted front end are never sampled in this run. In a run by hand of the same deck at the slow corner and 0.5 V (extracted front end, commit a87935b), the gates of the NMOS halves of both switches reach only 0.84 V while sample is high, below vdd and far below the input plus vdd that the bootstrap should give. The middles of the halves stay at 0.43 to 0.45 V, so the halves stay off. The top plates keep the levels of the deck's operating point, where the 1 G resistors meet the leakage of the switches, 3.9 mV (topp) and 2.5 mV (topn) above their inputs, and no current flows in the 50 ohm source resistors. The held difference is therefore 1.43 mV above the sampled one at both polarities, and still 1.26 to 1.29 mV above it just before the measured evaluation at 217 ns. A sampled -1 mV then reaches the comparator as about +0.3 mV. The schematic front end tracks within 0.12 mV on each plate in the same run.
+The wrong decision is not a memory of the previous decision. The top plates of the extracted front end are never sampled in this run. In a run by hand of the same deck at the slow corner and 0.5 V (extracted front end, commit a87935b), the gates of the NMOS halves of both switches stay near 0.84 V until 52 ns, below vdd and far below the input plus vdd that the bootstrap should give. The middles of the halves stay at 0.43 to 0.45 V, so the halves stay off. The top plates keep the levels of the deck's operating point, where the 1 G resistors meet the leakage of the switches, 3.9 mV (topp) and 2.5 mV (topn) above their inputs, and no current flows in the 50 ohm source resistors. The held difference is therefore 1.43 mV above the sampled one at both polarities, and still 1.26 to 1.29 mV above it just before the measured evaluation at 217 ns. A sampled -1 mV then reaches the comparator as about +0.3 mV. On the schematic front end the plates lie within 0.12 mV of their inputs in the same run.
 
-The fault lies in the extracted sampling switches and not in the comparator. The deck starts from its operating point with sample low for the first nanosecond, and why the bootstrap does not lift the gates from there was not traced here.
+The boost comes too late. The testbench holds sample high from 2 to 61 ns, 59 ns against about 219 ns in a conversion (from the start of cycle 0 to the falling edge of cycle 3). In the same runs the switch's timer ends the direct-path phase and starts the boost at 52 ns on the extracted front end, against 32 ns on the schematic. The extracted switch then has under 10 ns left, its gate reaches only 0.99 V and its isolated well 0.17 V by 60 ns, and sample falls before the plates have moved from the operating point. Before the boost only the direct-path PMOS conducts, which at 0.5 V and -40 C is far below its threshold. The schematic passes only because its operating point already puts the plates within 0.12 mV of their inputs.
+
+The fault therefore lies in the tracking time of the testbench, which is shorter than a conversion's, together with the slower timer of the extracted switch, and not in the comparator.
 
 Status
 ------
 
-Open. The comparator was not changed for it, and comparator_delay at the slow corner still misses at 0.5 V on the extracted front end.
+Open. The comparator was not changed for it, and comparator_delay at the slow corner still misses at 0.5 V on the extracted front end. A testbench that tracks for as long as a conversion does would sample the plates before the measured decisions.
