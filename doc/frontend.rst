@@ -142,7 +142,7 @@ The runs below were made on the extracted front end of commit f47a11e, which add
      - -2.03 and no value / -2.03 and 0.78 / 0.78 and no value
      - +-20
 
-The wrong decision at 0.5 V at the slow corner comes from a held offset of the top plates that is present while the switches track (the note on the held offset at 0.5 V in the comparator decision-time testbench). At the fast corner comparator_delay decides right at all three common modes, but its threshold search stops at 0 and 0.25 V (the note on the threshold search of the decision-time testbench at the fast corner). Of the two offset samples, one at 0 V stopped with "Timestep too small" at the isolbox of a switch, and one at 0.5 V stopped where its second search found the threshold one cell above the first, the same limit of the search window. The same offset run on the front end without M23 and M24 also gave no value for two of its six runs, both at 0.25 V.
+The wrong decision at 0.5 V at the slow corner comes from top plates that the extracted switches have not yet sampled when the 59 ns of tracking of the testbench end, which leaves them 1.43 mV apart from the sampled difference (the note on the held offset at 0.5 V in the comparator decision-time testbench). At the fast corner comparator_delay decides right at all three common modes, but its threshold search stops at 0 and 0.25 V (the note on the threshold search of the decision-time testbench at the fast corner). Of the two offset samples, one at 0 V stopped with "Timestep too small" at the isolbox of a switch, and one at 0.5 V stopped where its second search found the threshold one cell above the first, the same limit of the search window. The same offset run on the front end without M23 and M24 also gave no value for two of its six runs, both at 0.25 V.
 
 Planted faults
 --------------
