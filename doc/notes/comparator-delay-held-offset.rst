@@ -16,3 +16,23 @@ Status
 ------
 
 Open. The comparator was not changed for it, and comparator_delay at the slow corner still misses at 0.5 V on the extracted front end. A testbench that tracks for as long as a conversion does would sample the plates before the measured decisions.
+
+A trial by hand shows this. The decisions of the comparator_delay deck at the slow corner were run with ngspice on the netlists of the sign-off runs above, with sample high for 219 ns and every later edge and measurement moved 160 ns later, and without the threshold search.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Front end
+     - 0 V
+     - 0.25 V
+     - 0.5 V
+   * - commit a87935b
+     - not run
+     - 29.86 ns (wrong)
+     - 8.42 ns
+   * - commit f47a11e
+     - 3.99 ns
+     - 4.59 ns
+     - 8.48 ns
+
+With the longer tracking the 0.5 V decision is right at both polarities, and the wrong decision at 0.25 V before commit f47a11e stays, since that one is the comparator's memory.
