@@ -17,7 +17,7 @@ No time points are forced and no run is repeated, so the count is the raw rate o
      - 1 of 16 (seed 14)
      - 1627.730 ns, dinneredge of the positive switch's isolbox (``xcore.xfrontend.xiso0``)
    * - the redesigned switch (two halves with their middle on the well in hold, m31 at 0.3 um, the kick diode in its own isolbox)
-     - ``make stop-rate`` on commit a87935b, started 2026-12-21 21:52 UTC, 19.8 minutes
+     - ``make stop-rate`` on commit 8769c3d, started 2026-12-21 21:53 UTC, about 18 minutes
      - 2 of 16 (seeds 1 and 14)
      - 5815.270 ns and 3752.760 ns, dpwdnw dinneredge of the positive switch's isolbox (``xcore.xfrontend.xiso0``)
 
