@@ -110,13 +110,13 @@ The first cut on the schematic was read as a design review (the netlists, the SP
    * - F2
      - minor
      - The decision-time and offset decks repeated one polarity on a top plate held through 1 Meg, so the kickback of an opposite decision and any latch memory never showed.
-     - After 60 ns of tracking, each measured decision follows one of the opposite sign at about 70 mV, set and removed through the 77-unit bottom plate of one DAC half. The offset deck searches the threshold after a negative and after a positive decision and keeps the one further from zero.
+     - After 60 ns of tracking, each measured decision follows one of the opposite sign at about 70 mV, set and removed through the 77-unit bottom plate of one DAC half. The offset deck searches the threshold after a negative and after a positive decision and keeps the one further from zero. The step's timing and size were changed again under H1.
      - ``comparator_delay`` at the slow corner and ``comparator_offset`` at three common modes.
    * - F3
      - serious
      - A power-up with sample high leaves the floating latch of the bootswitch unset, and its first falling edge lifts control above top by most of vdd.
-     - The stress bench powers the switch up with sample high and with sample low, and every converter bench now powers the whole converter up from zero, so each run starts from a power-up with sample high. No circuit change was needed for a 1 us ramp. A 10 us ramp with sample low at the fast corner still takes 26 terminal pairs over the limit (1.89 V against 1.42 V) in a run by hand and stands in the pending list.
-     - ``make stress`` (power-up decks with a 1 us ramp at the slow and fast corners) and every converter bench.
+     - The stress bench powers the switch up with sample high and with sample low, and every converter bench now powers the whole converter up from zero, so each run starts from a power-up with sample high. No circuit change was needed for a 1 us ramp. A 10 us ramp with sample low at the fast corner still took 26 terminal pairs over the limit (1.89 V against 1.42 V), which H3 mended.
+     - ``make stress`` (power-up decks with ramps of 1 us, 10 us and 1 ms at the slow and fast corners) and every converter bench.
    * - F4
      - serious
      - The ripple staircase stopped at the slow corner with "timestep too small" at the isolbox junction, and Magic has no extraction rule for the isolbox.
@@ -126,7 +126,7 @@ The first cut on the schematic was read as a design review (the netlists, the SP
      - serious
      - The held step grows with the input and hold leakage at 85 C moves the outer codes, and a model built from DAC steps carries neither.
      - A sampling deck at each corner for the held value against the input.
-     - ``model.agreement_lsb`` at every corner: the DAC deck of ``benches/model.py`` reads the held value at the six levels.
+     - ``model.agreement_lsb`` at every corner: the DAC deck of ``benches/model.py`` reads the held value at the six levels, and the agreement is judged between them (H4).
    * - F6
      - minor
      - sample fell on the edge that raised the first compclk, so the first evaluation kicked the top plates while the switch still conducted, and d11 was taken while the held step settled.
@@ -142,3 +142,58 @@ The first cut on the schematic was read as a design review (the netlists, the SP
      - The ripple figure compared rounded codes, so shifts under 0.5 LSB printed 0 and shifts between 1 and 1.5 LSB were misjudged.
      - The shift of the mean of six unrounded reconstructed codes against a quiet run of the same six conversions.
      - ``supply_ripple`` at every corner.
+
+Review of the drawn front end, the model and the engine
+-------------------------------------------------------
+
+The release with the drawn front end, the model, the engine and the logic was read as a design review (netlists, the own extraction, the GDS, the comparator testbench, the model's decks and parameter files, and the logs of a whole ``.ci/run``). Each row names the run that now covers it. H7 and H8 concern the engine's estimates on other calibration inputs and are not yet covered.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 40 30 25
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - H1
+     - serious
+     - The comparator's memory was the testbench's. The threshold search stepped a 77-unit plate 1 to 2 ns after sample fell, while the switch was still turning off, and at the fast corner and 0.03 V the plate went to -47 mV and took charge from the input. The search read 0.42 mV (fast) and 0.20 mV (slow) between the thresholds after a 0 and after a 1, which the model carried into calibration_sets (0.606 and 0.333 bit).
+     - The testbench tracks for 218.75 ns as a conversion does, and the opposite decision follows the residue that a conversion leaves at that common mode (c4 at 0 and 0.03 V, c11 at 0.25 V, c8 at 0.5 V), switched 62.5 ns after sample falls and returned on the falling clock edge. Every threshold search prints ``memory_mv``. The realistic residue at 0.25 V then showed a memory of the comparator itself after a 455 mV decision at the slow corner (3.25 mV, a latch source node left charged), mended by joining source_p and source_n in reset (M23, M24).
+     - ``comparator_delay`` and ``comparator_offset`` (memory at each common mode), the model's threshold decks at every corner, and the notes on calibration and the comparator's memory and on the comparator's memory after a large residue.
+   * - H2
+     - serious
+     - The switch leaked in hold from its input onto the top plate at 85 C, 0.88 mV/us with 0.95 V at the input against 0.014 mV/us with 0.05 V, and the fast parameter file's steps of c1 to c4 moved 5.5% over the six levels.
+     - Two 6 um halves in series whose middle joins the well (ground) in hold through m39, so that the input's leakage ends in the well. The input-dependent droop at ff, 85 C, 1.32 V is 0.005 mV/us (plate at 0.04 V) and 0.004 mV/us (0.5 V) on the schematic, against 0.773 and 0.401 for the single switch in the same deck. The plate itself droops 1.2 to 4.0 mV/us at that corner, following the plate, not the input.
+     - ``make stress`` (fails above 0.1 mV/us), the model's step spread (c1 at the fast corner 1.2% against 5.6%), and calibration_sets at the fast corner.
+   * - H3
+     - serious
+     - A 10 us supply ramp with sample low at the fast corner left the floating latch set, and 26 terminal pairs exceeded vdd + 0.1 V (1.89 V against 1.42 V).
+     - m41, an NMOS diode from kick to control in its own isolbox, clears the latch in hold whatever the ramp, and m31 holds the well at twice the width. Ramps of 1 us, 10 us and 1 ms with sample high and low pass at the slow and fast corners, worst 1.347 V against 1.42 V (fast).
+     - ``make stress`` power-up decks.
+   * - H4
+     - serious
+     - model_agreement was judged at the six levels that set the model's steps and held errors.
+     - The six inputs are each level moved a third of an LSB toward mid-scale, where the model interpolates between two measured levels, and the model converts the transistor runs' lead-ins too.
+     - ``model.agreement_lsb`` at every corner.
+   * - H5
+     - serious
+     - The logic flow took 29.5 minutes by hand and stood outside CI.
+     - The floorplan step sets the routing layers with an adjustment of 0.6 in place of the project's global-routing script, and the router runs on every core under the sign-off command. Detailed routing ends clean in five passes.
+     - ``logic_flow`` in every sign-off run (flow_setup_slack, flow_hold_slack, flow_violations).
+   * - H6
+     - minor
+     - Random stops at the isolbox in 3 of 16 seeded orders of the extracted capacitors.
+     - ``make stop-rate`` counts the stops of the fast dc_linearity deck over 16 seeded orders. 1 of 16 before the switch was changed and 2 of 16 after it, so a firmly held well did not change the rate, and every stop falls at the onset of the comparator's regeneration.
+     - The note on the stop rate over seeded capacitor orders.
+   * - H7
+     - serious
+     - The calibration was developed on one input, and a four-level input with noise, a heavy-tailed input and two tones miss 0.25 bit at some corners.
+     - Not yet built: the project's own set of calibration inputs and an engine whose peak level holds with few counts.
+     - Not covered yet.
+   * - H8
+     - serious
+     - On an ideal array at 8% unit sigma, 2 of 1000 calibrations leave a gap over 1 bit with no cal_error.
+     - Not yet built: cal_error whenever the weights cannot be trusted.
+     - Not covered yet.
