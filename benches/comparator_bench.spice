@@ -23,31 +23,31 @@ rinputn input_n vinn 50
 rtopp input_p topp 1g
 rtopn input_n topn 1g
 
-* 60 ns of tracking, so the switch has boosted and settled before it opens, as in a conversion;
-* sample falls at 61.5 ns, the falling edge of cycle 3
-vsample sample_level 0 pulse(0 {vdd} 1n 1n 1n 59n 1)
+* 218.75 ns of tracking from 1.5 ns, the start of cycle 0, to 220.25 ns, the falling edge of
+* cycle 3, as in a conversion; the extracted switch boosts only after about 52 ns at the slow corner
+vsample sample_level 0 pulse(0 {vdd} 1n 1n 1n 217.75n 1)
 rsample sample_level sample_input 50
 xsample sample sample_input vdd vss sg13g2_buf_1
 
 * the residue capacitor's bottom plates sample at vss; the one of the side that must win cycle 5
-* rises to vref at 124 ns, 62.5 ns after sample falls like a conversion's first switching, and
+* rises to vref at 282.75 ns, 62.5 ns after sample falls like a conversion's first switching, and
 * falls back on the falling edge of cycle 5, as a conversion switches the higher side
-vc4p c4p_level 0 pulse({vdd*residue_c4} {vdd*residue_c4*(1-rise_p)} 123.5n 1n 1n 61.5n 1)
+vc4p c4p_level 0 pulse({vdd*residue_c4} {vdd*residue_c4*(1-rise_p)} 282.25n 1n 1n 61.5n 1)
 rc4p c4p_level c4p_input 50
 xc4p c4p c4p_input vdd vss sg13g2_buf_1
-vc8p c8p_level 0 pulse({vdd*residue_c8} {vdd*residue_c8*(1-rise_p)} 123.5n 1n 1n 61.5n 1)
+vc8p c8p_level 0 pulse({vdd*residue_c8} {vdd*residue_c8*(1-rise_p)} 282.25n 1n 1n 61.5n 1)
 rc8p c8p_level c8p_input 50
 xc8p c8p c8p_input vdd vss sg13g2_buf_1
-vc11p c11p_level 0 pulse({vdd*residue_c11} {vdd*residue_c11*(1-rise_p)} 123.5n 1n 1n 61.5n 1)
+vc11p c11p_level 0 pulse({vdd*residue_c11} {vdd*residue_c11*(1-rise_p)} 282.25n 1n 1n 61.5n 1)
 rc11p c11p_level c11p_input 50
 xc11p c11p c11p_input vdd vss sg13g2_buf_1
-vc4n c4n_level 0 pulse({vdd*residue_c4} {vdd*residue_c4*(1-rise_n)} 123.5n 1n 1n 61.5n 1)
+vc4n c4n_level 0 pulse({vdd*residue_c4} {vdd*residue_c4*(1-rise_n)} 282.25n 1n 1n 61.5n 1)
 rc4n c4n_level c4n_input 50
 xc4n c4n c4n_input vdd vss sg13g2_buf_1
-vc8n c8n_level 0 pulse({vdd*residue_c8} {vdd*residue_c8*(1-rise_n)} 123.5n 1n 1n 61.5n 1)
+vc8n c8n_level 0 pulse({vdd*residue_c8} {vdd*residue_c8*(1-rise_n)} 282.25n 1n 1n 61.5n 1)
 rc8n c8n_level c8n_input 50
 xc8n c8n c8n_input vdd vss sg13g2_buf_1
-vc11n c11n_level 0 pulse({vdd*residue_c11} {vdd*residue_c11*(1-rise_n)} 123.5n 1n 1n 61.5n 1)
+vc11n c11n_level 0 pulse({vdd*residue_c11} {vdd*residue_c11*(1-rise_n)} 282.25n 1n 1n 61.5n 1)
 rc11n c11n_level c11n_input 50
 xc11n c11n c11n_input vdd vss sg13g2_buf_1
 
@@ -61,8 +61,8 @@ xdrivern c11n vss vss c8n vss vss vss c4n vss vss vss
 + botn10 botn9 botn8 botn7 botn6 botn5 botn4 botn3 botn2 botn1 botn0 vref vss dacdriver
 xdacn topn botn10 botn9 botn8 botn7 botn6 botn5 botn4 botn3 botn2 botn1 botn0 cdac
 
-* high in cycles 5 and 6 only: 155.25 to 186.5 ns and 217.75 to 249 ns
-vclock clock_source 0 pulse(0 {vdd} 154.75n 1n 1n 30.25n 62.5n)
+* high in cycles 5 and 6 only: 314 to 345.25 ns and 376.5 to 407.75 ns
+vclock clock_source 0 pulse(0 {vdd} 313.5n 1n 1n 30.25n 62.5n)
 rclock clock_source clock_input 50
 xclock compclk clock_input vdd vss sg13g2_buf_1
 

@@ -11,17 +11,17 @@ save compclk compp compn
 
 * compp must win the measured evaluation after compn won the one before on the residue;
 * a side that has not won by the end of the record counts the whole window
-tran 0.1n 248n 0 0.5n
-meas tran first_p find v(compp) at=185n
-meas tran first_n find v(compn) at=185n
+tran 0.1n 406.75n 0 2n
+meas tran first_p find v(compp) at=343.75n
+meas tran first_n find v(compn) at=343.75n
 meas tran clock_rise when v(compclk)='supply/2' rise=2
-meas tran winner_peak max v(compp) from=217n to=248n
-meas tran loser_peak max v(compn) from=217n to=248n
-let winner_rise = 248n
+meas tran winner_peak max v(compp) from=375.75n to=406.75n
+meas tran loser_peak max v(compn) from=375.75n to=406.75n
+let winner_rise = 406.75n
 if winner_peak > supply/2
-  meas tran winner_rise when v(compp)='supply/2' rise=1 td=217n
+  meas tran winner_rise when v(compp)='supply/2' rise=1 td=375.75n
 else
-  echo "no positive decision by 248 ns: its time is taken as the whole window"
+  echo "no positive decision by 406.75 ns: its time is taken as the whole window"
 end
 let positive_ns = (winner_rise - clock_rise)*1e9
 let positive_wrong = loser_peak - supply/2
@@ -35,17 +35,17 @@ set positive_right = $&positive_right
 alterparam sampled=-1m
 alterparam first=1
 reset
-tran 0.1n 248n 0 0.5n
-meas tran first_p find v(compp) at=185n
-meas tran first_n find v(compn) at=185n
+tran 0.1n 406.75n 0 2n
+meas tran first_p find v(compp) at=343.75n
+meas tran first_n find v(compn) at=343.75n
 meas tran clock_rise when v(compclk)='supply/2' rise=2
-meas tran winner_peak max v(compn) from=217n to=248n
-meas tran loser_peak max v(compp) from=217n to=248n
-let winner_rise = 248n
+meas tran winner_peak max v(compn) from=375.75n to=406.75n
+meas tran loser_peak max v(compp) from=375.75n to=406.75n
+let winner_rise = 406.75n
 if winner_peak > supply/2
-  meas tran winner_rise when v(compn)='supply/2' rise=1 td=217n
+  meas tran winner_rise when v(compn)='supply/2' rise=1 td=375.75n
 else
-  echo "no negative decision by 248 ns: its time is taken as the whole window"
+  echo "no negative decision by 406.75 ns: its time is taken as the whole window"
 end
 let negative_ns = (winner_rise - clock_rise)*1e9
 let negative_wrong = loser_peak - supply/2
@@ -75,6 +75,8 @@ print positive_ns negative_ns decision_ns
 * memory: the threshold after each sign, to 0.25 mV; after a negative decision 3 steps between
 * the two overdrives above, which bound it when both decided right, then after a positive one
 * 2 steps over the four cells from two below the first threshold's to one above it
+* a bound that no level has tested is tried once the cell is reached, and a threshold beyond it
+* moves the window beyond it at twice the width, so a threshold in an edge cell is still found
 let searched = 1
 if $positive_right < 0
   let searched = 0
@@ -99,7 +101,7 @@ let after_negative = 0
 let after_positive = 0
 let low = -1m
 let high = 1m
-let steps = 3
+let cell = 0.25m
 let side = -1
 while side le 1
   if searched = 0
@@ -107,20 +109,36 @@ while side le 1
   end
   alterparam first = $&side
   reset
-  let window_low = low
-  let window_high = high
-  let step = 0
-  while step < steps
+  let width = high - low
+  let low_tested = 0
+  let high_tested = 0
+  let moves = 0
+  let searching = 1
+  while searching = 1
+    let edge = 0
     let middle = (low + high)/2
+    if high - low < 1.5*cell
+      if low_tested = 0
+        let edge = -1
+        let middle = low
+      else
+        if high_tested = 0
+          let edge = 1
+          let middle = high
+        else
+          break
+        end
+      end
+    end
     let level_p = common + middle/2
     let level_n = common - middle/2
     alter vinputp dc = $&level_p
     alter vinputn dc = $&level_n
-    tran 0.5n 236n 0 2n
-    meas tran early_p find v(compp) at=185n
-    meas tran early_n find v(compn) at=185n
-    meas tran high_p find v(compp) at=235.25n
-    meas tran high_n find v(compn) at=235.25n
+    tran 0.5n 394.75n 0 2n
+    meas tran early_p find v(compp) at=343.75n
+    meas tran early_n find v(compn) at=343.75n
+    meas tran high_p find v(compp) at=394n
+    meas tran high_n find v(compn) at=394n
     let early = (early_p gt supply/2) - (early_n gt supply/2)
     let went = (high_p gt supply/2) - (high_n gt supply/2)
     set early = $&early
@@ -137,30 +155,37 @@ while side le 1
     end
     if $went > 0
       let high = $middle
+      let high_tested = 1
+      if edge < 0
+        let width = 2*width
+        let low = high - width
+        let low_tested = 0
+        let moves = moves + 1
+      end
     else
       let low = $middle
+      let low_tested = 1
+      if edge > 0
+        let width = 2*width
+        let high = low + width
+        let high_tested = 0
+        let moves = moves + 1
+      end
     end
-    let step = step + 1
+    if moves > 5
+      echo "Error: no threshold after five moves of the search window"
+      let searched = 0
+      break
+    end
   end
   if searched = 0
     break
   end
   if side < 0
-    if abs(low - window_low) lt 1u
-      echo "Error: threshold after a negative decision below the search range"
-    end
     let after_negative = (low + high)/2
-    let cell = high - low
     let low = low - 2*cell
     let high = high + cell
-    let steps = 2
   else
-    if abs(low - window_low) lt 1u
-      echo "Error: threshold after a positive decision outside the search range"
-    end
-    if abs(high - window_high) lt 1u
-      echo "Error: threshold after a positive decision outside the search range"
-    end
     let after_positive = (low + high)/2
   end
   let side = side + 2

@@ -12,31 +12,49 @@ save compp compn
 * after a negative decision 7 steps over +-20 mV to 0.31 mV, then after a positive one 2 steps
 * over the four cells of that size from two below the first threshold's to one above it, so that
 * both thresholds lie on one grid and the memory is a whole number of cells
+* a bound that no level has tested is tried once the cell is reached, and a threshold beyond it
+* moves the window beyond it at twice the width, so a threshold in an edge cell is still found
 let after_negative = 0
 let after_positive = 0
 let low = -20m
 let high = 20m
-let steps = 7
+let cell = 40m/128
 let side = -1
 while side le 1
   alterparam first = $&side
   reset
-  let window_low = low
-  let window_high = high
+  let width = high - low
+  let low_tested = 0
+  let high_tested = 0
   let low_set = 0
   let high_set = 0
-  let step = 0
-  while step < steps
+  let moves = 0
+  let searching = 1
+  while searching = 1
+    let edge = 0
     let middle = (low + high)/2
+    if high - low < 1.5*cell
+      if low_tested = 0
+        let edge = -1
+        let middle = low
+      else
+        if high_tested = 0
+          let edge = 1
+          let middle = high
+        else
+          break
+        end
+      end
+    end
     let level_p = common + middle/2
     let level_n = common - middle/2
     alter vinputp dc = $&level_p
     alter vinputn dc = $&level_n
-    tran 0.5n 236n 0 2n
-    meas tran early_p find v(compp) at=185n
-    meas tran early_n find v(compn) at=185n
-    meas tran high_p find v(compp) at=235.25n
-    meas tran high_n find v(compn) at=235.25n
+    tran 0.5n 394.75n 0 2n
+    meas tran early_p find v(compp) at=343.75n
+    meas tran early_n find v(compn) at=343.75n
+    meas tran high_p find v(compp) at=394n
+    meas tran high_n find v(compn) at=394n
     let early = (early_p gt supply/2) - (early_n gt supply/2)
     let decided = (high_p gt supply/2) + (high_n gt supply/2)
     let went = (high_p gt supply/2) - (high_n gt supply/2)
@@ -60,28 +78,37 @@ while side le 1
     end
     if $went > 0
       let high = $middle
+      let high_tested = 1
       let high_set = opposite
+      if edge < 0
+        let width = 2*width
+        let low = high - width
+        let low_tested = 0
+        let moves = moves + 1
+      end
     else
       let low = $middle
+      let low_tested = 1
       let low_set = opposite
+      if edge > 0
+        let width = 2*width
+        let high = low + width
+        let high_tested = 0
+        let moves = moves + 1
+      end
     end
-    let step = step + 1
-  end
-  if abs(low - window_low) lt 1u
-    echo "Error: threshold outside the search range"
-  end
-  if abs(high - window_high) lt 1u
-    echo "Error: threshold outside the search range"
+    if moves > 5
+      echo "Error: no threshold after five moves of the search window"
+      break
+    end
   end
   if low_set + high_set < 2
     echo "Error: a level next to the threshold did not follow a decision of the opposite sign"
   end
   if side < 0
     let after_negative = (low + high)/2*1e3
-    let cell = high - low
     let low = low - 2*cell
     let high = high + cell
-    let steps = 2
   else
     let after_positive = (low + high)/2*1e3
   end
