@@ -11,6 +11,8 @@ save compclk compp compn
 
 * compp must win the measured evaluation after compn won the one before on the residue;
 * a side that has not won by the end of the record counts the whole window
+* a maximum step of 2 ns lets the settled tracking go in long steps, while the clock's breakpoints
+* and the truncation error hold the steps short through each evaluation
 tran 0.1n 406.75n 0 2n
 meas tran first_p find v(compp) at=343.75n
 meas tran first_n find v(compn) at=343.75n
