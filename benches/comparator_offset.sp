@@ -20,6 +20,7 @@ let low = -20m
 let high = 20m
 let cell = 40m/128
 let side = -1
+let failed = 0
 while side le 1
   alterparam first = $&side
   reset
@@ -65,6 +66,8 @@ while side le 1
     destroy
     if $decided ne 1
       echo "Error: no single decision at $middle V"
+      let failed = 1
+      break
     end
 
     * a level further from the threshold than the residue keeps the sign of both decisions,
@@ -99,8 +102,12 @@ while side le 1
     end
     if moves > 5
       echo "Error: no threshold after five moves of the search window"
+      let failed = 1
       break
     end
+  end
+  if failed = 1
+    break
   end
   if low_set + high_set < 2
     echo "Error: a level next to the threshold did not follow a decision of the opposite sign"
