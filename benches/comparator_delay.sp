@@ -136,6 +136,10 @@ while side le 1
     let level_n = common - middle/2
     alter vinputp dc = $&level_p
     alter vinputn dc = $&level_n
+
+    * a transient that stops leaves these, so the search stops too
+    let went = 0
+    let early = 0
     tran 0.5n 394.75n 0 2n
     meas tran early_p find v(compp) at=343.75n
     meas tran early_n find v(compn) at=343.75n

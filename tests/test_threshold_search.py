@@ -29,7 +29,7 @@ def control_of(name):
     return text[text.index(".control"):]
 
 
-def stand_in(control, after_negative, after_positive, decides=True):
+def stand_in(control, after_negative, after_positive, decides=True, measured=True):
     """The deck's search on a comparator replaced by a known threshold for each previous decision."""
     threshold = f"((side lt 0)*{after_negative!r} + (side gt 0)*{after_positive!r})"
     decided = "supply" if decides else "0"
@@ -40,6 +40,8 @@ def stand_in(control, after_negative, after_positive, decides=True):
     control = re.sub(r"meas tran early_n[^\n]*", "let early_n = supply*(side lt 0)", control)
     control = re.sub(r"meas tran high_p[^\n]*", f"let high_p = {decided}*(middle gt {threshold})", control)
     control = re.sub(r"meas tran high_n[^\n]*", f"let high_n = {decided}*(middle le {threshold})", control)
+    if not measured:
+        control = re.sub(r"(?m)^\s*let (early|high)_[pn] = [^\n]*\n", "", control)
     control = re.sub(r"(?m)^(\s*)op\n", r"\1op\n\1let runs = runs + 1\n", control)
     control = control.replace(".control\n", ".control\nlet runs = 0\n", 1)
     control = control.replace(".endc", "print runs\n.endc")
@@ -56,9 +58,9 @@ def stand_in(control, after_negative, after_positive, decides=True):
     return "\n".join(circuit) + "\n" + control
 
 
-def search(tmp_path, name, after_negative, after_positive, decides=True):
+def search(tmp_path, name, after_negative, after_positive, decides=True, measured=True):
     deck = tmp_path / "search.sp"
-    deck.write_text(stand_in(control_of(name), after_negative, after_positive, decides))
+    deck.write_text(stand_in(control_of(name), after_negative, after_positive, decides, measured))
     output = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, timeout=120).stdout
     figures = {key: float(value) for key, value in re.findall(r"(?m)^(\w+) = (\S+)$", output)}
     return figures, output
@@ -117,3 +119,14 @@ def test_offset_far_threshold_is_found(tmp_path):
 def test_no_decision_fails(tmp_path, name, message):
     _, output = search(tmp_path, name, 0.1e-3, 0.1e-3, decides=False)
     assert message in output
+
+
+@pytest.mark.parametrize("name, message", [
+    ("offset", "Error: no single decision"),
+    ("model", "Error: no single decision"),
+    ("delay", "memory not measured"),
+])
+def test_stopped_transient_stops_the_search(tmp_path, name, message):
+    figures, output = search(tmp_path, name, 0.1e-3, 0.1e-3, measured=False)
+    assert message in output
+    assert figures["runs"] == 1
