@@ -42,16 +42,44 @@ The tail and the reset devices are driven by two inverters of opposite skew. The
 Testbenches
 -----------
 
-Each testbench instantiates the front end, a 1 ohm supply, kit buffers on sample and compclk, and a NOR2 latch on the outputs. The decision-time and offset decks share benches/comparator_bench.spice, which loads each top plate with a cdac half behind a dacdriver, as in the converter. Every figure is printed as ``name = number`` for the sign-off command.
+Each testbench instantiates the front end, a 1 ohm supply, kit buffers on sample and compclk, and a NOR2 latch on the outputs. Every figure is printed as ``name = number`` for the sign-off command.
+
+The decision-time and offset decks and the model's threshold deck share benches/comparator_bench.spice, which loads each top plate with a cdac half behind a dacdriver, as in the converter, and drives them on the timing of a conversion:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Event
+     - Time
+     - As in a conversion
+   * - sample high
+     - 1.5 to 220.25 ns
+     - start of cycle 0 to the falling edge of cycle 3 (218.75 ns)
+   * - residue capacitor of the side that must win the first evaluation, vss to vref
+     - 282.75 ns
+     - the first switching, 62.5 ns after sample falls
+   * - first evaluation, on the residue
+     - 314 to 345.25 ns
+     - cycle 5
+   * - residue capacitor back to vss
+     - 345.25 ns
+     - the higher side switches on the falling edge
+   * - measured evaluation
+     - 376.5 to 407.75 ns
+     - cycle 6
+
+The switches need the whole tracking time, because the extracted switch's timer starts the boost only after about 52 ns at the slow corner. The 1 G resistors from the input sources hold the sampled levels on the top plates with less than 1 uV of drift, while still giving an operating point. The residue is the step that a conversion leaves before a decision near zero at that common mode: c4 (6 units, about 5.5 mV) below 0.14 V, c11 (496 units, about 455 mV) from 0.14 to 0.39 V, where d10 follows d11, and c8 (77 units, about 70 mV) above, where no decision comes before d11. Every top plate therefore stays at or above the common mode, and the measured evaluation follows one of the opposite sign with its kickback still on the floating plates. ngspice's maximum step is 2 ns in every transient, so the quiet part of the tracking costs little, and the clock's breakpoints and the truncation error keep the steps short through each evaluation.
+
+Each threshold search bisects a window and then tries once any bound of the last cell that no level has tested. A threshold beyond that bound moves the window past it at twice its width, and the bisection goes on, so a threshold in an edge cell costs one level more and one outside the window is still found. A search fails after five moves or at a level with no single decision. The thresholds are taken after a first decision of each sign, and their difference is printed as ``memory_mv`` (after a negative decision less after a positive one).
 
 comparator_delay
-    The switches sample the common mode plus and minus 0.5 mV once, and 1 G then holds the input sources on the top plates with less than 1 uV of drift during the run. Before the first evaluation the 77-unit bottom plate of the side that must lose is pulled to vss, so the first decision is taken at about -70 mV and has the opposite sign. That plate returns to vref on the falling clock edge after it, as a conversion switches, and the second evaluation is measured with the kickback of the first still on the floating top plates. The decision time runs from compclk crossing vdd/2 at the front end to the winning output crossing vdd/2. Both polarities are run and the larger time is printed as ``decision_ns``. The run fails if the first decision does not have the sign of the step or if the other output rises.
+    The switches sample the common mode plus and minus 0.5 mV, and the residue makes the first decision the opposite one. The decision time runs from compclk crossing vdd/2 at the front end to the winning output crossing vdd/2 in the measured evaluation. Both polarities are run and the larger time is printed as ``decision_ns``. A side that has not won by the end of the record counts the whole window, so a wrong decision shows as a time over the limit. The run fails if the first decision does not have the sign of its residue. When both decisions at 1 mV are right, the threshold is searched after each sign, 3 steps over plus and minus 1 mV and then 2 steps over the four cells from two below the first threshold's to one above it, both to 0.25 mV.
 
 comparator_noise
     The figure is an estimate from .noise, because the devices are silent in a transient. A short transient with 1 mV at the input gives the integration time, from the clock edge to the first latch node falling through vdd/2, and the first-stage output level at that moment (the trip level). A bisection on the DC level of compclk, driven from the 50 ohm clock source without the kit buffer, then holds the first stage at that trip level with tail and reset both conducting. At that point an AC run gives the first-stage gain, and .noise integrates the input-referred density of the first-stage output from 1 kHz to 1/(2 T_int). The bench resistors are noiseless, because the sampled kT/C of the top plates is budgeted apart from the comparator. The run fails if the held point misses the trip level by more than 50 mV or if the first-stage gain is below 2. The converter configuration loads the top plates with the two cdac halves (benches/comparator_noise.sp). The front-end configuration loads each with one cap_cmim of a cdac half's total area, 39.25 x 39.25 um with its bottom plate at vref (benches/frontend_noise.sp). Both share benches/comparator_noise_bench.spice.
 
 comparator_offset
-    The threshold is searched twice at each common mode, once after a first decision of negative sign and once after a positive one, each set through the 77-unit bottom plate as in comparator_delay. The first search takes 8 steps over plus and minus 30 mV, the second 5 steps over plus and minus 4 mV around the first result, both to 0.23 mV. Each step samples the level, takes the opposite decision, returns the plate and reads the outputs 17.5 ns into the second evaluation. The threshold that lies further from zero is printed as ``offset_mv``, so any memory of the last decision is in the figure, and the difference is printed as ``hysteresis_mv``. The run fails if a first decision does not have the sign of its step, if both or neither output is high, or if a threshold lies at the edge of its search range. The sign-off command runs it on 16 mismatch samples at the typical corner.
+    The threshold is searched twice at each common mode, after a first decision of each sign: 7 steps over plus and minus 20 mV after a negative one, then 2 steps over the four cells from two below that threshold's cell to one above it, both to 0.31 mV, so both thresholds lie on one grid. Each level samples the difference, takes the opposite decision on the residue and reads the outputs at 394 ns, 17.5 ns into the measured evaluation. The threshold that lies further from zero is printed as ``offset_mv``, so any memory of the last decision is in the figure. The run fails if a level that bounds a threshold did not follow a first decision of the opposite sign, or if a search fails as above. The sign-off command runs it on 16 mismatch samples at the typical corner. The model's threshold deck (benches/model.py) searches the same way without mismatch, in 7 steps over plus and minus 2.5 mV and 5 over plus and minus 0.5 mV, to 39 and 31 uV.
 
 Layout
 ------
@@ -69,7 +97,7 @@ The drawn front end is checked by ``signoff run signoff/frontend.toml``: DRC in 
 Results
 -------
 
-The extracted figures come from the ``.ci/run`` of commit 2b64122 on a clean clone (``signoff run`` of both configurations), on the project's own extraction of the drawn front end with the DAC, drivers and logic boundary from their schematics. The schematic figures come from ``signoff sim signoff/ikabin.toml BENCH --corner CORNER --schematic`` on the same sources, run by hand on 2026-12-21 between 02:19 and 03:18 UTC. Where no schematic figure is given, that run was not made or was stopped to free the machine.
+The extracted figures come from the ``.ci/run`` of commit 2b64122 on a clean clone (``signoff run`` of both configurations), on the project's own extraction of the drawn front end with the DAC, drivers and logic boundary from their schematics. The schematic figures come from ``signoff sim signoff/ikabin.toml BENCH --corner CORNER --schematic`` on the same sources, run by hand on 2026-12-21 between 02:19 and 03:18 UTC. Where no schematic figure is given, that run was not made or was stopped to free the machine. The decision_ns and offset_mv rows were taken with the testbench's earlier 60 ns of tracking.
 
 .. list-table::
    :header-rows: 1
@@ -142,7 +170,39 @@ The runs below were made on the extracted front end of commit f47a11e, which add
      - -2.03 and no value / -2.03 and 0.78 / 0.78 and no value
      - +-20
 
-The wrong decision at 0.5 V at the slow corner comes from top plates that the extracted switches have not yet sampled when the 59 ns of tracking of the testbench end, which leaves them 1.43 mV apart from the sampled difference (the note on the held offset at 0.5 V in the comparator decision-time testbench). At the fast corner comparator_delay decides right at all three common modes, but its threshold search stops at 0 and 0.25 V (the note on the threshold search of the decision-time testbench at the fast corner). Of the two offset samples, one at 0 V stopped with "Timestep too small" at the isolbox of a switch, and one at 0.5 V stopped where its second search found the threshold one cell above the first, the same limit of the search window. The same offset run on the front end without M23 and M24 also gave no value for two of its six runs, both at 0.25 V.
+These runs were made with the testbench that tracked for 59 ns. The wrong decision at 0.5 V at the slow corner came from top plates that the extracted switches had not yet sampled when the tracking ended, which left them 1.43 mV apart from the sampled difference (the note on the held offset at 0.5 V in the comparator decision-time testbench). At the fast corner comparator_delay decided right at all three common modes, but its threshold search stopped at 0 and 0.25 V where the threshold lay in an edge cell of its window (the note on the threshold search of the decision-time testbench at the fast corner). Of the two offset samples, one at 0 V stopped with "Timestep too small" at the isolbox of a switch, and one at 0.5 V stopped where its second search found the threshold one cell above the first, the same limit of the search window. The same offset run on the front end without M23 and M24 also gave no value for two of its six runs, both at 0.25 V.
+
+The testbench now tracks for 218.75 ns and its searches decide a threshold in an edge cell. The runs below were made on the extracted front end with ``signoff sim signoff/ikabin.toml comparator_delay --corner CORNER`` at commit 644073d and ``signoff sim signoff/ikabin.toml comparator_offset --corner typical --samples 3`` at commit 4d047d4.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Corner
+     - Extracted, vcm 0 / 0.25 / 0.5 V
+     - Limit
+   * - decision_ns
+     - slow
+     - 4.00 / 4.59 / 8.47
+     - 10
+   * - decision_ns
+     - typical
+     - 2.80 / 3.06 / 4.00
+     - 10
+   * - decision_ns
+     - fast
+     - 2.23 / 2.35 / 2.76
+     - 10
+   * - memory_mv, to 0.25 mV
+     - slow, typical, fast
+     - 0 / 0 / 0, 0 / 0 / 0, -0.25 / -0.25 / -0.25
+     - printed
+   * - offset_mv, mean +-3 sigma of three mismatch samples
+     - typical
+     - no value / -5.97 to 3.78 / -5.22 to 3.44
+     - +-20
+
+Every decision is right, and every threshold search gave a value. At the fast corner each search after a positive decision took the extra level at the edge of its window, and the one-cell memory there stands for thresholds either side of a cell edge (the note on the threshold search of the decision-time testbench at the fast corner). The offset samples give -2.03, -2.03 (0 V), 0.78, -2.03, -2.03 (0.25 V) and 0.78, -1.72, -1.72 mV (0.5 V), each with a memory of 0. The run of sample 1 at 0 V gave no value, because the operating point of its second level (+10 mV, so vinn at -5 mV) does not converge, with gmin and source stepping both failing and ngspice naming a node of the extracted switch that carries a cap_cmim (a_n9004_4054#). The deck of commit 1d32d5d, with 60 ns of tracking, stops at the same level of the same sample (``signoff sim signoff/ikabin.toml comparator_offset --corner typical --samples 2 --at vcm=0.0``), since the operating point comes before any of the testbench's edges. Raising the operating point's iteration and stepping counts, a smaller gmin or a 1e15 ohm shunt on every node did not make it converge in runs by hand of that operating point alone on the same netlist.
 
 Planted faults
 --------------

@@ -15,7 +15,7 @@ The memory is defined here as the threshold after a 0 less the threshold after a
 Fix
 ---
 
-The testbench now drives the comparator as a conversion does. The top plates track for 60 ns and sample falls at 61.5 ns, on the falling edge of what stands for cycle 3. The residue capacitor of the side that must win the opposite decision rises on the falling edge of cycle 4, 62.5 ns after sample falls, where a conversion switches its first capacitor. The opposite decision is taken while the clock is high in cycle 5, and the capacitor falls back on its falling edge (the higher side falls, as in a conversion) before the measured decision in cycle 6. Every top plate therefore stays at or above the common mode. The residue is what a conversion leaves before a decision near zero at that common mode:
+The testbench now drives the comparator as a conversion does. The top plates track for 218.75 ns and sample falls at 220.25 ns, on the falling edge of what stands for cycle 3. Until commit 37ecedd they tracked for 60 ns only, which the extracted switch did not always need to sample at the slow corner (the note on the held offset at 0.5 V in the comparator decision-time testbench), and every figure of the Results section below was taken with those 60 ns. The residue capacitor of the side that must win the opposite decision rises on the falling edge of cycle 4, 62.5 ns after sample falls, where a conversion switches its first capacitor. The opposite decision is taken while the clock is high in cycle 5, and the capacitor falls back on its falling edge (the higher side falls, as in a conversion) before the measured decision in cycle 6. Every top plate therefore stays at or above the common mode. The residue is what a conversion leaves before a decision near zero at that common mode:
 
 .. list-table::
    :header-rows: 1
@@ -93,6 +93,29 @@ At 0.03 and 0.5 V the memory is now within one step of the search at every corne
 With the new thresholds, calibration_sets gives 0.181 bit at the slow corner (``signoff sim signoff/ikabin.toml calibration_sets --corner slow``, worst set 4) and 0.347 bit at the fast corner (the same at ``--corner fast``, worst set 18), both on the extracted front end, worktree before commit 632bf63, against 0.333 and 0.606 bit before. The slow corner now meets 0.25 bit. The typical corner gives 0.122 bit (the same at ``--corner typical``, worst set 1) against 0.159 bit in the ``.ci/run`` of commit 0e114d8.
 
 The fast corner still misses. Its thresholds carry no memory now, so the remaining gap does not come from the comparator. In the parameter file of that fast run the step of c1 moves from 0.832 to 0.787 mV on side p over the six levels, while side n moves the other way, against 0.918 to 0.927 mV at the slow corner. A step that depends on the input in opposite directions on the two halves points at leakage through the off sampling switch during the decisions. This was not isolated here.
+
+After the longer tracking
+-------------------------
+
+``signoff sim signoff/ikabin.toml model --corner fast`` at commit 644073d, with 218.75 ns of tracking and the threshold search that tries an untested bound (the note on the threshold search of the decision-time testbench at the fast corner), gives these thresholds on the extracted front end:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Common mode
+     - After a 0
+     - After a 1
+     - Memory
+   * - 0.03 V
+     - -0.254 mV
+     - -0.238 mV
+     - -0.016 mV
+   * - 0.5 V
+     - -0.254 mV
+     - -0.207 mV
+     - -0.047 mV
+
+The memory stays within two steps of the search (31 uV each), against +0.016 mV at both common modes with 60 ns of tracking. The same run gives an agreement of 0.000 LSB and a model SNDR of 59.06 dB. The typical and slow corners of the model bench and calibration_sets were not run again after the change.
 
 Engine variants
 ---------------

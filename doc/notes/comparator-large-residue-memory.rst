@@ -73,4 +73,6 @@ The figures below come from the extracted front end, with the other blocks from 
 
 The first four rows come from ``signoff sim signoff/ikabin.toml comparator_delay --corner slow`` and the same at ``--corner typical`` and ``--corner fast``. The typical corner prints a memory of 0 at all three common modes before and after. At the fast corner the deck gives no row value at 0 and 0.25 V before and after, because of its threshold search (the note on the threshold search of the decision-time testbench at the fast corner), and prints a memory of 0 at 0.5 V. The last row comes from the same deck run by hand with ngspice on the netlists of those runs, with both searches over plus and minus 8 mV in 9 steps (to 31 uV) and the check of the decisions at 1 mV skipped.
 
-The wrong decision at 0.5 V that remains is not a memory. Both polarities there see the same shift of the held difference, because the extracted switches boost too late to sample the plates within the 59 ns of tracking of the testbench. It is described in the note on the held offset at 0.5 V in the comparator decision-time testbench.
+The wrong decision at 0.5 V that remained is not a memory. Both polarities there saw the same shift of the held difference, because the extracted switches boosted too late to sample the plates within the 59 ns of tracking of the testbench. It is described in the note on the held offset at 0.5 V in the comparator decision-time testbench, and the testbench was fixed at commit 37ecedd to track for 218.75 ns as a conversion does.
+
+With that testbench, ``signoff sim signoff/ikabin.toml comparator_delay --corner slow`` at commit 644073d gives 4.00, 4.59 and 8.47 ns at 0, 0.25 and 0.5 V on the extracted front end, every decision right, and a memory of 0 (to 0.25 mV) at each common mode, the 0.25 V one after the residue of c11.
