@@ -77,8 +77,8 @@ print positive_ns negative_ns decision_ns
 * memory: the threshold after each sign, to 0.25 mV; after a negative decision 3 steps between
 * the two overdrives above, which bound it when both decided right, then after a positive one
 * 2 steps over the four cells from two below the first threshold's to one above it
-* a bound that no level has tested is tried once the cell is reached, and a threshold beyond it
-* moves the window beyond it at twice the width, so a threshold in an edge cell is still found
+* a bound that no level has tested is tried once the cell is reached, and a threshold past it
+* moves the window there at twice the width, so a threshold in an edge cell is still found
 let searched = 1
 if $positive_right < 0
   let searched = 0
@@ -115,8 +115,7 @@ while side le 1
   let low_tested = 0
   let high_tested = 0
   let moves = 0
-  let searching = 1
-  while searching = 1
+  while 1
     let edge = 0
     let middle = (low + high)/2
     if high - low < 1.5*cell

@@ -12,8 +12,8 @@ save compp compn
 * after a negative decision 7 steps over +-20 mV to 0.31 mV, then after a positive one 2 steps
 * over the four cells of that size from two below the first threshold's to one above it, so that
 * both thresholds lie on one grid and the memory is a whole number of cells
-* a bound that no level has tested is tried once the cell is reached, and a threshold beyond it
-* moves the window beyond it at twice the width, so a threshold in an edge cell is still found
+* a bound that no level has tested is tried once the cell is reached, and a threshold past it
+* moves the window there at twice the width, so a threshold in an edge cell is still found
 let after_negative = 0
 let after_positive = 0
 let low = -20m
@@ -30,8 +30,7 @@ while side le 1
   let low_set = 0
   let high_set = 0
   let moves = 0
-  let searching = 1
-  while searching = 1
+  while 1
     let edge = 0
     let middle = (low + high)/2
     if high - low < 1.5*cell

@@ -202,7 +202,7 @@ The testbench now tracks for 218.75 ns and its searches decide a threshold in an
      - no value / -5.97 to 3.78 / -5.22 to 3.44
      - +-20
 
-Every decision is right, and every threshold search gave a value. At the fast corner each search after a positive decision took the extra level at the edge of its window, and the one-cell memory there stands for thresholds either side of a cell edge (the note on the threshold search of the decision-time testbench at the fast corner). The offset samples give -2.03, -2.03 (0 V), 0.78, -2.03, -2.03 (0.25 V) and 0.78, -1.72, -1.72 mV (0.5 V), each with a memory of 0. The run of sample 1 at 0 V gave no value, because the operating point of its second level (+10 mV, so vinn at -5 mV) does not converge, with gmin and source stepping both failing and ngspice naming a node of the extracted switch that carries a cap_cmim (a_n9004_4054#). The deck of commit 1d32d5d, with 60 ns of tracking, stops at the same level of the same sample (``signoff sim signoff/ikabin.toml comparator_offset --corner typical --samples 2 --at vcm=0.0``), since the operating point comes before any of the testbench's edges. Raising the operating point's iteration and stepping counts, a smaller gmin or a 1e15 ohm shunt on every node did not make it converge in runs by hand of that operating point alone on the same netlist.
+Every decision is right, and every threshold search gave a value. At the fast corner each search after a positive decision took the extra level at the edge of its window, and the one-cell memory there stands for thresholds either side of a cell edge (the note on the threshold search of the decision-time testbench at the fast corner). The offset samples give -2.03, -2.03 (0 V), 0.78, -2.03, -2.03 (0.25 V) and 0.78, -1.72, -1.72 mV (0.5 V), each with a memory of 0. The run of sample 1 at 0 V gave no value, because the operating point of its second level (+10 mV, so vinn at -5 mV) does not converge, with gmin and source stepping both failing and ngspice naming a node of the extracted switch that carries a cap_cmim (a_n9004_4054#). The deck of commit 1d32d5d, with 60 ns of tracking, stops at the same level of the same sample (``signoff sim signoff/ikabin.toml comparator_offset --corner typical --samples 2 --at vcm=0.0``), since the operating point comes before any of the testbench's edges. Raising the operating point's iteration and stepping counts, a smaller gmin or a 1e15 ohm shunt on every node did not make it converge in runs by hand of that operating point alone on the same netlist (the note on the operating point of an offset level at 0 V common mode).
 
 Planted faults
 --------------
