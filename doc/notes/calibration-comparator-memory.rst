@@ -115,7 +115,7 @@ After the longer tracking
      - -0.207 mV
      - -0.047 mV
 
-The memory stays within two steps of the search (31 uV each), against +0.016 mV at both common modes with 60 ns of tracking. The same run gives an agreement of 0.000 LSB and a model SNDR of 59.06 dB. The typical and slow corners of the model bench and calibration_sets were not run again after the change.
+The memory stays within two steps of the search (31 uV each), against +0.016 mV at both common modes with 60 ns of tracking. The same run gives an agreement of 0.000 LSB and a model SNDR of 59.06 dB, and the same command at commit 1b48498, whose searches differ only in how they stop on a failed level, gives the same figures. The typical and slow corners of the model bench and calibration_sets were not run again after the change.
 
 Engine variants
 ---------------

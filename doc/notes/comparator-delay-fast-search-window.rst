@@ -36,4 +36,4 @@ tests/test_threshold_search.py runs the three searches with ngspice on a stand-i
 Results after the fix
 ---------------------
 
-``signoff sim signoff/ikabin.toml comparator_delay --corner fast`` at commit 644073d on the extracted front end gives 2.23, 2.35 and 2.76 ns at 0, 0.25 and 0.5 V, and a memory of -0.25 mV at each. In all three runs the search after a positive decision took the extra level at the upper edge of its window, so the threshold after a 1 lies one cell above the threshold after a 0. A difference of one cell on a 0.25 mV grid can stand for any memory under 0.5 mV. The model's threshold deck at the fast corner, to 31 uV (``signoff sim signoff/ikabin.toml model --corner fast``, same commit and front end), finds a memory of -0.016 mV at 0.03 V and -0.047 mV at 0.5 V, where the thresholds (-0.254 mV after a 0 and -0.207 mV after a 1) lie either side of the cell edge at -0.25 mV.
+``signoff sim signoff/ikabin.toml comparator_delay --corner fast`` at commit 644073d on the extracted front end gives 2.23, 2.35 and 2.76 ns at 0, 0.25 and 0.5 V, and a memory of -0.25 mV at each, and the same command at commit 1b48498 gives the same figures. In all three runs the search after a positive decision took the extra level at the upper edge of its window, so the threshold after a 1 lies one cell above the threshold after a 0. A difference of one cell on a 0.25 mV grid can stand for any memory under 0.5 mV. The model's threshold deck at the fast corner, to 31 uV (``signoff sim signoff/ikabin.toml model --corner fast``, same commit and front end), finds a memory of -0.016 mV at 0.03 V and -0.047 mV at 0.5 V, where the thresholds (-0.254 mV after a 0 and -0.207 mV after a 1) lie either side of the cell edge at -0.25 mV.
