@@ -207,6 +207,6 @@ Every decision is right, and every threshold search gave a value. At the fast co
 Planted faults
 --------------
 
-tests/faults/comparator_tail_width.patch narrows the tail M5 from 2 um to 0.2 um in the schematic and in the layout script, a tenfold slip in the width. Applied to a copy of the project by ``signoff run signoff/ikabin.toml``, it must make comparator_delay fail at the slow corner. Since the front end is simulated from its extraction, the slip is drawn as well. The layout script places its routes from the generated device's own geometry and laps each one onto what it joins, so the narrow device keeps its connections and the patched copy extracts as its schematic; the starved comparator then takes 17.35 ns at 0 V and 19.69 ns at 0.25 V common mode and does not decide within the window at 0.5 V (``signoff sim signoff/ikabin.toml comparator_delay --corner slow`` on a patched copy of commit f47a11e, extracted front end). The note "Planted comparator fault and the narrow tail device" tells how the first version of the script lost the narrow device's connections.
+tests/faults/comparator_tail_width.patch narrows the tail M5 from 2 um to 0.2 um in the schematic and in the layout script, a tenfold slip in the width. Applied to a copy of the project by ``signoff run signoff/ikabin.toml``, it must make comparator_delay fail at the slow corner. Since the front end is simulated from its extraction, the slip is drawn as well. The layout script places its routes from the generated device's own geometry and laps each one onto what it joins, so the narrow device keeps its connections and the patched copy extracts as its schematic; the starved comparator then takes 17.35 ns at 0 V and 19.69 ns at 0.25 V common mode and does not decide within the window at 0.5 V (``signoff sim signoff/ikabin.toml comparator_delay --corner slow`` on a patched copy of commit f47a11e, extracted front end). With the testbench's 218.75 ns of tracking the same run on a patched copy of commit 4d047d4 gives 17.33 ns at 0 V and 19.66 ns at 0.25 V, and again no decision within the window at 0.5 V. The note "Planted comparator fault and the narrow tail device" tells how the first version of the script lost the narrow device's connections.
 
 tests/faults/layout_input_via.patch leaves out the via1 that joins the metal2 route of the comparator's positive input to the metal1 riser of the gates of M6, so those gates float. Applied to a copy of the project by ``signoff run signoff/frontend.toml``, the layout is rebuilt and ``make lvs`` must report a mismatch. The sign-off command's own LVS cannot serve here (see Layout), and its extraction check stops on the mismatch as a check that cannot run rather than failing, so the fault is caught by the stand-in. On a patched copy of commit f47a11e, ``make layout`` and ``make lvs`` report a mismatch, with 63 nets in the layout against 62 in the schematic.
