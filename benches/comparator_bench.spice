@@ -11,48 +11,51 @@
 .param residue_c8={vcm >= 0.39 ? 1 : 0}
 .param rise_p={first > 0 ? 1 : 0} rise_n={first < 0 ? 1 : 0}
 
-vsupply supply_source 0 {vdd}
+* supply, reference and inputs come up from zero in 20 ns and the runs start with uic, because
+* the floating latch of the switch leaves the operating point unsolved in some mismatch samples;
+* sample stays low for one more cycle, so the boot capacitors charge in hold first
+vpower power 0 pwl(0 0 20n 1)
+vsupply supply_source 0 pwl(0 0 20n {vdd})
 rsupply supply_source vdd 1
 vground vss 0 0
 
-* 1 G holds the sampled level with under 1 uV of drift in a bench, yet keeps an operating point
 vinputp input_p 0 {vcm+sampled/2}
 vinputn input_n 0 {vcm-sampled/2}
-rinputp input_p vinp 50
-rinputn input_n vinn 50
-rtopp input_p topp 1g
-rtopn input_n topn 1g
+binputp input_p_powered 0 v = v(input_p)*v(power)
+binputn input_n_powered 0 v = v(input_n)*v(power)
+rinputp input_p_powered vinp 50
+rinputn input_n_powered vinn 50
 
-* 218.75 ns of tracking from 1.5 ns, the start of cycle 0, to 220.25 ns, the falling edge of
+* 218.75 ns of tracking from 64 ns, the start of cycle 0, to 282.75 ns, the falling edge of
 * cycle 3, as in a conversion; the extracted switch boosts only after about 52 ns at the slow corner
-vsample sample_level 0 pulse(0 {vdd} 1n 1n 1n 217.75n 1)
+vsample sample_level 0 pulse(0 {vdd} 63.5n 1n 1n 217.75n 1)
 rsample sample_level sample_input 50
 xsample sample sample_input vdd vss sg13g2_buf_1
 
 * the residue capacitor's bottom plates sample at vss; the one of the side that must win cycle 5
-* rises to vref at 282.75 ns, 62.5 ns after sample falls like a conversion's first switching, and
+* rises to vref at 345.25 ns, 62.5 ns after sample falls like a conversion's first switching, and
 * falls back on the falling edge of cycle 5, as a conversion switches the higher side
-vc4p c4p_level 0 pulse({vdd*residue_c4} {vdd*residue_c4*(1-rise_p)} 282.25n 1n 1n 61.5n 1)
+vc4p c4p_level 0 pulse({vdd*residue_c4} {vdd*residue_c4*(1-rise_p)} 344.75n 1n 1n 61.5n 1)
 rc4p c4p_level c4p_input 50
 xc4p c4p c4p_input vdd vss sg13g2_buf_1
-vc8p c8p_level 0 pulse({vdd*residue_c8} {vdd*residue_c8*(1-rise_p)} 282.25n 1n 1n 61.5n 1)
+vc8p c8p_level 0 pulse({vdd*residue_c8} {vdd*residue_c8*(1-rise_p)} 344.75n 1n 1n 61.5n 1)
 rc8p c8p_level c8p_input 50
 xc8p c8p c8p_input vdd vss sg13g2_buf_1
-vc11p c11p_level 0 pulse({vdd*residue_c11} {vdd*residue_c11*(1-rise_p)} 282.25n 1n 1n 61.5n 1)
+vc11p c11p_level 0 pulse({vdd*residue_c11} {vdd*residue_c11*(1-rise_p)} 344.75n 1n 1n 61.5n 1)
 rc11p c11p_level c11p_input 50
 xc11p c11p c11p_input vdd vss sg13g2_buf_1
-vc4n c4n_level 0 pulse({vdd*residue_c4} {vdd*residue_c4*(1-rise_n)} 282.25n 1n 1n 61.5n 1)
+vc4n c4n_level 0 pulse({vdd*residue_c4} {vdd*residue_c4*(1-rise_n)} 344.75n 1n 1n 61.5n 1)
 rc4n c4n_level c4n_input 50
 xc4n c4n c4n_input vdd vss sg13g2_buf_1
-vc8n c8n_level 0 pulse({vdd*residue_c8} {vdd*residue_c8*(1-rise_n)} 282.25n 1n 1n 61.5n 1)
+vc8n c8n_level 0 pulse({vdd*residue_c8} {vdd*residue_c8*(1-rise_n)} 344.75n 1n 1n 61.5n 1)
 rc8n c8n_level c8n_input 50
 xc8n c8n c8n_input vdd vss sg13g2_buf_1
-vc11n c11n_level 0 pulse({vdd*residue_c11} {vdd*residue_c11*(1-rise_n)} 282.25n 1n 1n 61.5n 1)
+vc11n c11n_level 0 pulse({vdd*residue_c11} {vdd*residue_c11*(1-rise_n)} 344.75n 1n 1n 61.5n 1)
 rc11n c11n_level c11n_input 50
 xc11n c11n c11n_input vdd vss sg13g2_buf_1
 
 * dac halves behind their drivers
-vreference reference_source 0 {vref}
+vreference reference_source 0 pwl(0 0 20n {vref})
 rreference reference_source vref 10
 xdriverp c11p vss vss c8p vss vss vss c4p vss vss vss
 + botp10 botp9 botp8 botp7 botp6 botp5 botp4 botp3 botp2 botp1 botp0 vref vss dacdriver
@@ -61,8 +64,8 @@ xdrivern c11n vss vss c8n vss vss vss c4n vss vss vss
 + botn10 botn9 botn8 botn7 botn6 botn5 botn4 botn3 botn2 botn1 botn0 vref vss dacdriver
 xdacn topn botn10 botn9 botn8 botn7 botn6 botn5 botn4 botn3 botn2 botn1 botn0 cdac
 
-* high in cycles 5 and 6 only: 314 to 345.25 ns and 376.5 to 407.75 ns
-vclock clock_source 0 pulse(0 {vdd} 313.5n 1n 1n 30.25n 62.5n)
+* high in cycles 5 and 6 only: 376.5 to 407.75 ns and 439 to 470.25 ns
+vclock clock_source 0 pulse(0 {vdd} 376n 1n 1n 30.25n 62.5n)
 rclock clock_source clock_input 50
 xclock compclk clock_input vdd vss sg13g2_buf_1
 

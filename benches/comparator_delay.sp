@@ -13,17 +13,17 @@ save compclk compp compn
 * a side that has not won by the end of the record counts the whole window
 * a maximum step of 2 ns lets the settled tracking go in long steps, while the clock's breakpoints
 * and the truncation error hold the steps short through each evaluation
-tran 0.1n 406.75n 0 2n
-meas tran first_p find v(compp) at=343.75n
-meas tran first_n find v(compn) at=343.75n
+tran 0.1n 469.25n 0 2n uic
+meas tran first_p find v(compp) at=406.25n
+meas tran first_n find v(compn) at=406.25n
 meas tran clock_rise when v(compclk)='supply/2' rise=2
-meas tran winner_peak max v(compp) from=375.75n to=406.75n
-meas tran loser_peak max v(compn) from=375.75n to=406.75n
-let winner_rise = 406.75n
+meas tran winner_peak max v(compp) from=438.25n to=469.25n
+meas tran loser_peak max v(compn) from=438.25n to=469.25n
+let winner_rise = 469.25n
 if winner_peak > supply/2
-  meas tran winner_rise when v(compp)='supply/2' rise=1 td=375.75n
+  meas tran winner_rise when v(compp)='supply/2' rise=1 td=438.25n
 else
-  echo "no positive decision by 406.75 ns: its time is taken as the whole window"
+  echo "no positive decision by 469.25 ns: its time is taken as the whole window"
 end
 let positive_ns = (winner_rise - clock_rise)*1e9
 let positive_wrong = loser_peak - supply/2
@@ -37,17 +37,17 @@ set positive_right = $&positive_right
 alterparam sampled=-1m
 alterparam first=1
 reset
-tran 0.1n 406.75n 0 2n
-meas tran first_p find v(compp) at=343.75n
-meas tran first_n find v(compn) at=343.75n
+tran 0.1n 469.25n 0 2n uic
+meas tran first_p find v(compp) at=406.25n
+meas tran first_n find v(compn) at=406.25n
 meas tran clock_rise when v(compclk)='supply/2' rise=2
-meas tran winner_peak max v(compn) from=375.75n to=406.75n
-meas tran loser_peak max v(compp) from=375.75n to=406.75n
-let winner_rise = 406.75n
+meas tran winner_peak max v(compn) from=438.25n to=469.25n
+meas tran loser_peak max v(compp) from=438.25n to=469.25n
+let winner_rise = 469.25n
 if winner_peak > supply/2
-  meas tran winner_rise when v(compn)='supply/2' rise=1 td=375.75n
+  meas tran winner_rise when v(compn)='supply/2' rise=1 td=438.25n
 else
-  echo "no negative decision by 406.75 ns: its time is taken as the whole window"
+  echo "no negative decision by 469.25 ns: its time is taken as the whole window"
 end
 let negative_ns = (winner_rise - clock_rise)*1e9
 let negative_wrong = loser_peak - supply/2
@@ -136,11 +136,11 @@ while side le 1
     let level_n = common - middle/2
     alter vinputp dc = $&level_p
     alter vinputn dc = $&level_n
-    tran 0.5n 394.75n 0 2n
-    meas tran early_p find v(compp) at=343.75n
-    meas tran early_n find v(compn) at=343.75n
-    meas tran high_p find v(compp) at=394n
-    meas tran high_n find v(compn) at=394n
+    tran 0.5n 457.25n 0 2n uic
+    meas tran early_p find v(compp) at=406.25n
+    meas tran early_n find v(compn) at=406.25n
+    meas tran high_p find v(compp) at=456.5n
+    meas tran high_n find v(compn) at=456.5n
     let early = (early_p gt supply/2) - (early_n gt supply/2)
     let went = (high_p gt supply/2) - (high_n gt supply/2)
     set early = $&early

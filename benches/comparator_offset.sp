@@ -51,11 +51,11 @@ while side le 1
     let level_n = common - middle/2
     alter vinputp dc = $&level_p
     alter vinputn dc = $&level_n
-    tran 0.5n 394.75n 0 2n
-    meas tran early_p find v(compp) at=343.75n
-    meas tran early_n find v(compn) at=343.75n
-    meas tran high_p find v(compp) at=394n
-    meas tran high_n find v(compn) at=394n
+    tran 0.5n 457.25n 0 2n uic
+    meas tran early_p find v(compp) at=406.25n
+    meas tran early_n find v(compn) at=406.25n
+    meas tran high_p find v(compp) at=456.5n
+    meas tran high_n find v(compn) at=456.5n
     let early = (early_p gt supply/2) - (early_n gt supply/2)
     let decided = (high_p gt supply/2) + (high_n gt supply/2)
     let went = (high_p gt supply/2) - (high_n gt supply/2)
