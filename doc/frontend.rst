@@ -52,23 +52,26 @@ The decision-time and offset decks and the model's threshold deck share benches/
    * - Event
      - Time
      - As in a conversion
+   * - supply, reference and inputs from zero, sample low
+     - 0 to 20 ns, then hold to 64 ns
+     - a power-up, with one cycle of hold for the boot capacitors
    * - sample high
-     - 1.5 to 220.25 ns
+     - 64 to 282.75 ns
      - start of cycle 0 to the falling edge of cycle 3 (218.75 ns)
    * - residue capacitor of the side that must win the first evaluation, vss to vref
-     - 282.75 ns
+     - 345.25 ns
      - the first switching, 62.5 ns after sample falls
    * - first evaluation, on the residue
-     - 314 to 345.25 ns
+     - 376.5 to 407.75 ns
      - cycle 5
    * - residue capacitor back to vss
-     - 345.25 ns
+     - 407.75 ns
      - the higher side switches on the falling edge
    * - measured evaluation
-     - 376.5 to 407.75 ns
+     - 439 to 470.25 ns
      - cycle 6
 
-The switches need the whole tracking time, because the extracted switch's timer starts the boost only after about 52 ns at the slow corner. The 1 G resistors from the input sources hold the sampled levels on the top plates with less than 1 uV of drift, while still giving an operating point. The residue is the step that a conversion leaves before a decision near zero at that common mode: c4 (6 units, about 5.5 mV) below 0.14 V, c11 (496 units, about 455 mV) from 0.14 to 0.39 V, where d10 follows d11, and c8 (77 units, about 70 mV) above, where no decision comes before d11. Every top plate therefore stays at or above the common mode, and the measured evaluation follows one of the opposite sign with its kickback still on the floating plates. ngspice's maximum step is 2 ns in every transient, so the quiet part of the tracking costs little, and the clock's breakpoints and the truncation error keep the steps short through each evaluation.
+The switches need the whole tracking time, because the extracted switch's timer starts the boost only after about 52 ns at the slow corner. Every transient starts from the unpowered circuit with ``uic``, because the floating latch of a switch left the operating point unsolved in one mismatch sample (the note on the operating point of an offset level at 0 V common mode). The residue is the step that a conversion leaves before a decision near zero at that common mode: c4 (6 units, about 5.5 mV) below 0.14 V, c11 (496 units, about 455 mV) from 0.14 to 0.39 V, where d10 follows d11, and c8 (77 units, about 70 mV) above, where no decision comes before d11. Every top plate therefore stays at or above the common mode, and the measured evaluation follows one of the opposite sign with its kickback still on the floating plates. ngspice's maximum step is 2 ns in every transient, so the quiet part of the tracking costs little, and the clock's breakpoints and the truncation error keep the steps short through each evaluation.
 
 Each threshold search bisects a window and then tries once any bound of the last cell that no level has tested. A threshold beyond that bound moves the window past it at twice its width, and the bisection goes on, so a threshold in an edge cell costs one level more and one outside the window is still found. A search fails after five moves or at a level with no single decision. The thresholds are taken after a first decision of each sign, and their difference is printed as ``memory_mv`` (after a negative decision less after a positive one).
 
@@ -79,7 +82,7 @@ comparator_noise
     The figure is an estimate from .noise, because the devices are silent in a transient. A short transient with 1 mV at the input gives the integration time, from the clock edge to the first latch node falling through vdd/2, and the first-stage output level at that moment (the trip level). A bisection on the DC level of compclk, driven from the 50 ohm clock source without the kit buffer, then holds the first stage at that trip level with tail and reset both conducting. At that point an AC run gives the first-stage gain, and .noise integrates the input-referred density of the first-stage output from 1 kHz to 1/(2 T_int). The bench resistors are noiseless, because the sampled kT/C of the top plates is budgeted apart from the comparator. The run fails if the held point misses the trip level by more than 50 mV or if the first-stage gain is below 2. The converter configuration loads the top plates with the two cdac halves (benches/comparator_noise.sp). The front-end configuration loads each with one cap_cmim of a cdac half's total area, 39.25 x 39.25 um with its bottom plate at vref (benches/frontend_noise.sp). Both share benches/comparator_noise_bench.spice.
 
 comparator_offset
-    The threshold is searched twice at each common mode, after a first decision of each sign: 7 steps over plus and minus 20 mV after a negative one, then 2 steps over the four cells from two below that threshold's cell to one above it, both to 0.31 mV, so both thresholds lie on one grid. Each level samples the difference, takes the opposite decision on the residue and reads the outputs at 394 ns, 17.5 ns into the measured evaluation. The threshold that lies further from zero is printed as ``offset_mv``, so any memory of the last decision is in the figure. The run fails if a level that bounds a threshold did not follow a first decision of the opposite sign, or if a search fails as above. The sign-off command runs it on 16 mismatch samples at the typical corner. The model's threshold deck (benches/model.py) searches the same way without mismatch, in 7 steps over plus and minus 2.5 mV and 5 over plus and minus 0.5 mV, to 39 and 31 uV.
+    The threshold is searched twice at each common mode, after a first decision of each sign: 7 steps over plus and minus 20 mV after a negative one, then 2 steps over the four cells from two below that threshold's cell to one above it, both to 0.31 mV, so both thresholds lie on one grid. Each level samples the difference, takes the opposite decision on the residue and reads the outputs at 456.5 ns, 17.5 ns into the measured evaluation. The threshold that lies further from zero is printed as ``offset_mv``, so any memory of the last decision is in the figure. The run fails if a level that bounds a threshold did not follow a first decision of the opposite sign, or if a search fails as above. The sign-off command runs it on 16 mismatch samples at the typical corner. The model's threshold deck (benches/model.py) searches the same way without mismatch, in 7 steps over plus and minus 2.5 mV and 5 over plus and minus 0.5 mV, to 39 and 31 uV.
 
 Layout
 ------

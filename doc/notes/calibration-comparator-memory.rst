@@ -15,7 +15,7 @@ The memory is defined here as the threshold after a 0 less the threshold after a
 Fix
 ---
 
-The testbench now drives the comparator as a conversion does. The top plates track for 218.75 ns and sample falls at 220.25 ns, on the falling edge of what stands for cycle 3. Until commit 37ecedd they tracked for 60 ns only, which the extracted switch did not always need to sample at the slow corner (the note on the held offset at 0.5 V in the comparator decision-time testbench), and every figure of the Results section below was taken with those 60 ns. The residue capacitor of the side that must win the opposite decision rises on the falling edge of cycle 4, 62.5 ns after sample falls, where a conversion switches its first capacitor. The opposite decision is taken while the clock is high in cycle 5, and the capacitor falls back on its falling edge (the higher side falls, as in a conversion) before the measured decision in cycle 6. Every top plate therefore stays at or above the common mode. The residue is what a conversion leaves before a decision near zero at that common mode:
+The testbench now drives the comparator as a conversion does. The top plates track for 218.75 ns and sample falls on the falling edge of what stands for cycle 3 (220.25 ns from commit 37ecedd, 282.75 ns since the power-up of commit 64152a4 came in front of it). Until commit 37ecedd they tracked for 60 ns only, which the extracted switch did not always need to sample at the slow corner (the note on the held offset at 0.5 V in the comparator decision-time testbench), and every figure of the Results section below was taken with those 60 ns. The residue capacitor of the side that must win the opposite decision rises on the falling edge of cycle 4, 62.5 ns after sample falls, where a conversion switches its first capacitor. The opposite decision is taken while the clock is high in cycle 5, and the capacitor falls back on its falling edge (the higher side falls, as in a conversion) before the measured decision in cycle 6. Every top plate therefore stays at or above the common mode. The residue is what a conversion leaves before a decision near zero at that common mode:
 
 .. list-table::
    :header-rows: 1

@@ -5,7 +5,7 @@ The decision-time and offset decks sampled their test levels with a sample pulse
 
 The decks then tracked for 60 ns, as a conversion's 219 ns of tracking would allow. With this tracking comparator_delay at the slow corner gave 3.9 to 6.3 ns over the three common modes on the extracted front end, and all 16 mismatch samples of comparator_offset at 0 V gave a threshold. The tracking stayed at 60 ns when the evaluations were moved to the timing of a conversion (the note on calibration and the comparator's memory), with sample falling at 61.5 ns and the two evaluations at 155.25 and 217.75 ns. That was still too short for the extracted switch at the slow corner, whose timer starts the boost only at 52 ns, so comparator_delay decided wrong at 0.5 V (the note on the held offset at 0.5 V in the comparator decision-time testbench).
 
-Fixed at commit 37ecedd. The testbench now tracks for 218.75 ns as a conversion does, from the start of cycle 0 to the falling edge of cycle 3. Sample falls at 220.25 ns, the residue step rises at 282.75 ns and the evaluations start at 314 and 376.5 ns. ngspice's maximum step is 2 ns in every transient of the three decks, so the quiet part of the tracking costs little.
+Fixed at commit 37ecedd. The testbench now tracks for 218.75 ns as a conversion does, from the start of cycle 0 to the falling edge of cycle 3. Sample falls at 220.25 ns, the residue step rises at 282.75 ns and the evaluations start at 314 and 376.5 ns. Commit 64152a4 put a power-up of 20 ns and one cycle of hold in front of the tracking, so every time since is 62.5 ns later (sample falls at 282.75 ns and the evaluations start at 376.5 and 439 ns). ngspice's maximum step is 2 ns in every transient of the three decks, so the quiet part of the tracking costs little.
 
 .. list-table::
    :header-rows: 1

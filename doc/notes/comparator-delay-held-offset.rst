@@ -15,7 +15,7 @@ The fault therefore lies in the tracking time of the testbench, which is shorter
 Fix
 ---
 
-The testbench now tracks for as long as a conversion does. Sample is high for 218.75 ns, from 1.5 ns (the start of cycle 0) to 220.25 ns (the falling edge of cycle 3), and the residue step, the opposite decision, the step's return, the measured decision and every measurement time moved 158.75 ns later with it, in comparator_delay, comparator_offset and the model's threshold deck (commit 37ecedd). The comparator was not changed.
+The testbench now tracks for as long as a conversion does. Sample is high for 218.75 ns, from 1.5 ns (the start of cycle 0) to 220.25 ns (the falling edge of cycle 3), and the residue step, the opposite decision, the step's return, the measured decision and every measurement time moved 158.75 ns later with it, in comparator_delay, comparator_offset and the model's threshold deck (commit 37ecedd). The comparator was not changed. A power-up of 20 ns and one cycle of hold now come before the tracking (commit 64152a4), which moves every time 62.5 ns later.
 
 Before the change, a trial by hand showed the effect. The decisions of the comparator_delay deck at the slow corner were run with ngspice on the netlists of the sign-off runs above, with sample high for 219 ns and every later edge and measurement moved 160 ns later, and without the threshold search.
 

@@ -22,7 +22,12 @@ The operating point of that level alone, run by hand with ngspice on the netlist
    * - rshunt=1e15
      - gmin and source stepping fail
 
-Status
-------
+Cause
+-----
 
-Open. The offset search now stops at a level whose transient gives no decision, with "no single decision" in the log, rather than going on with the outputs of the level before. The other eight runs of the three-sample run give a value. A start from the unpowered circuit with ``uic``, as the converter benches do, would not need this operating point, and was not tried here.
+control is joined only to gates, to the keepers m35 and m36, to the kick diode m41 and to capacitors. In hold the keeper m35 holds it at top, but on the way to the solution the solver passes through states where every one of those devices is off and control has no DC path. The testbench relied on an operating point, with 1 G from each input to its top plate, so the run depended on the solver finding it.
+
+Fix
+---
+
+The testbench now starts every run from the unpowered circuit with ``uic``, as the converter testbenches do. The supply, the reference and the inputs come up from zero in 20 ns, sample stays low for one more cycle so that the boot capacitors charge in hold, and every later edge and measurement is 62.5 ns later than before. The 1 G resistors are gone. With these changes the same sample gives -2.03 mV and sample 2 gives +0.78 mV, each with a memory of 0 (the same command on commit 64152a4), and comparator_delay at the slow corner decides in 3.99, 4.59 and 8.44 ns at 0, 0.25 and 0.5 V with a memory of 0 at each (``signoff sim signoff/ikabin.toml comparator_delay --corner slow``, commit 64152a4), all on the extracted front end.
