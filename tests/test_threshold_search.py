@@ -105,27 +105,26 @@ def test_edge_cell_takes_one_more_level(tmp_path):
     assert (inside["runs"], edge["runs"]) == (9, 10)
 
 
+NO_DECISION = [
+    ("offset", "Error: no single decision"),
+    ("model", "Error: no single decision"),
+    ("delay", "memory not measured"),
+]
+
+
 def test_offset_far_threshold_is_found(tmp_path):
     figures, output = search(tmp_path, "offset", 25e-3, 25e-3)
     assert "Error" not in output
     assert abs(figures["offset_mv"] * 1e-3 - 25e-3) < OFFSET_CELL
 
 
-@pytest.mark.parametrize("name, message", [
-    ("offset", "Error: no single decision"),
-    ("model", "Error: no single decision"),
-    ("delay", "memory not measured"),
-])
+@pytest.mark.parametrize("name, message", NO_DECISION)
 def test_no_decision_fails(tmp_path, name, message):
     _, output = search(tmp_path, name, 0.1e-3, 0.1e-3, decides=False)
     assert message in output
 
 
-@pytest.mark.parametrize("name, message", [
-    ("offset", "Error: no single decision"),
-    ("model", "Error: no single decision"),
-    ("delay", "memory not measured"),
-])
+@pytest.mark.parametrize("name, message", NO_DECISION)
 def test_stopped_transient_stops_the_search(tmp_path, name, message):
     figures, output = search(tmp_path, name, 0.1e-3, 0.1e-3, measured=False)
     assert message in output
