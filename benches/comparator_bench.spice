@@ -71,6 +71,16 @@ xclock compclk clock_input vdd vss sg13g2_buf_1
 
 xfrontend vinp vinn topp topn sample compclk compp compn vdd vss frontend
 
+* time points every 100 ps from 0.5 to 3.5 ns into each evaluation, where the regeneration starts:
+* without them ngspice's Newton iterates can run away there into an isolbox junction of a switch
+* and stop the run with "Timestep too small" (the note on the forced points at regeneration)
+vregeneration regeneration_grid 0 pwl(
++ 0 0 0.5n 0 0.6n 1m 0.7n 0 0.8n 1m 0.9n 0 1.0n 1m 1.1n 0 1.2n 1m 1.3n 0 1.4n 1m 1.5n 0
++ 1.6n 1m 1.7n 0 1.8n 1m 1.9n 0 2.0n 1m 2.1n 0 2.2n 1m 2.3n 0 2.4n 1m 2.5n 0 2.6n 1m 2.7n 0
++ 2.8n 1m 2.9n 0 3.0n 1m 3.1n 0 3.2n 1m 3.3n 0 3.4n 1m 3.5n 0 3.6n 0 62.5n 0
++ ) r=0 td=376.5n
+rregeneration regeneration_grid 0 1meg
+
 * decision latch
 xlatchp decision compp decision_b vdd vss sg13g2_nor2_1
 xlatchn decision_b compn decision vdd vss sg13g2_nor2_1

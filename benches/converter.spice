@@ -27,6 +27,16 @@ rclk clock_source clk 50
 vrst reset_source 0 pwl(0 0 40n 0 41n {vdd})
 rrst reset_source rst_n 50
 
+* time points every 100 ps from 0.5 to 3.5 ns into every clock cycle, where the comparator's
+* regeneration starts: without them ngspice's Newton iterates can run away there into an isolbox
+* junction of a switch and stop the run (the note on the forced points at regeneration)
+vregeneration regeneration_grid 0 pwl(
++ 0 0 0.5n 0 0.6n 1m 0.7n 0 0.8n 1m 0.9n 0 1.0n 1m 1.1n 0 1.2n 1m 1.3n 0 1.4n 1m 1.5n 0
++ 1.6n 1m 1.7n 0 1.8n 1m 1.9n 0 2.0n 1m 2.1n 0 2.2n 1m 2.3n 0 2.4n 1m 2.5n 0 2.6n 1m 2.7n 0
++ 2.8n 1m 2.9n 0 3.0n 1m 3.1n 0 3.2n 1m 3.3n 0 3.4n 1m 3.5n 0 3.6n 0 62.5n 0
++ ) r=0
+rregeneration regeneration_grid 0 1meg
+
 * input sources behind 50 ohm
 binp input_p_powered 0 v = v(input_p)*v(power)
 binn input_n_powered 0 v = v(input_n)*v(power)

@@ -3,7 +3,7 @@ Isolated-well timestep stop: rate over seeded capacitor orders
 
 Whether a change to the sampling switch cures the stop at its isolbox can only be told from a rate, because any change moves the trajectory and with it the moment that is fragile (see the note on the trials on one failing deck). ``make stop-rate`` gives that rate. It runs the deck that stopped in the ``.ci/run`` of b5e2850, benches/dc_linearity.sp at the fast corner on the project's own extraction of the front end, sixteen times, each with the extracted capacitors in another seeded order (seeds 1 to 16). The capacitor lines are first sorted by their nodes and values and then numbered again, so that a seed gives the same deck from every build of the same layout, whatever order Magic wrote. Like the deck that the sign-off command writes, it holds the fast corner header of the Makefile (ff, 1.32 V, 85 C, passives bcs), the ``[spice]`` options of signoff/ikabin.toml and the cdac and dacdriver netlists. Each run is one ngspice on one thread, three at a time unless ``STOP_RATE_JOBS`` says otherwise.
 
-No time points are forced and no run is repeated, so the count is the raw rate of the stop. A run that ngspice ends with "Timestep too small" is counted with its time and element. Every other run must convert every input of the deck, and any other failure fails the target. Both counts below were made with the deck of six conversions. The deck has since been given a lead-in conversion ahead of the six (seven conversions, 1 us longer), and the target follows it. The decks and logs stay in build/stop_rate.
+No run is repeated. The two counts below were made before the converter testbench forced time points at every regeneration (the note on the forced points at regeneration), so they are the raw rate of the stop. Since then the target counts the rate with those points in the deck. A run that ngspice ends with "Timestep too small" is counted with its time and element. Every other run must convert every input of the deck, and any other failure fails the target. Both counts below were made with the deck of six conversions. The deck has since been given a lead-in conversion ahead of the six (seven conversions, 1 us longer), and the target follows it. The decks and logs stay in build/stop_rate.
 
 .. list-table::
    :header-rows: 1

@@ -1,0 +1,40 @@
+Isolated-well timestep stop: forced points at regeneration
+==========================================================
+
+The ``.ci/run`` of commit ee0a191 (started 2026-12-21 22:43 UTC) lost one of the 48 comparator_offset runs, mismatch sample 7 at 0.25 V common mode, to the stop described in the notes on the isolated-well timestep: its first transient ended at 441.59 ns with "Timestep too small" at the deep n-well junction (douter) of the positive switch's isolbox, 2.6 ns into the measured evaluation. The search then had no decision and the run gave no value. The comparator decks are run by the sign-off command itself, so they cannot repeat a stopped run as the project's command benches do.
+
+Trials
+------
+
+The first transient of that run was repeated by hand with ngspice on the deck and extracted netlist of that run (tt, sample 7, 0.25 V), with a voltage source on a node of its own whose corners force time points from 0.5 to 3.5 ns after the start of each of the two evaluations.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Forced points
+     - Result
+     - Time points
+     - Wall time
+   * - none
+     - stopped at 441.59 ns
+     - 732 (to the stop)
+     - 26 s
+   * - every 100 ps
+     - ran to 457.25 ns
+     - 983
+     - 31 s
+   * - every 50 ps
+     - ran to 457.25 ns
+     - 1239
+     - 36 s
+   * - every 20 ps
+     - ran to 457.25 ns
+     - 2032
+     - 50 s
+
+The same points every 100 ps, repeated in every clock cycle of the fast dc_linearity deck of six conversions, were tried on two of the seeded capacitor orders of ``make stop-rate`` on commit 8769c3d. Seed 14, which had stopped at 3752.76 ns, ran to the end in 348 s. Seed 2, which runs to the end without them in 313 s, took 330 s with them, 5% more. These runs shared the machine with a ``.ci/run``.
+
+Fix
+---
+
+benches/converter.spice and benches/comparator_bench.spice hold a source (vregeneration) whose corners fall every 100 ps from 0.5 to 3.5 ns after the start of every clock cycle (the converter) or of each evaluation (the comparator testbench), on a node of its own behind 1 MOhm. The corners are breakpoints, so ngspice cannot enter the regeneration with the long step that let its iterates run away. The source draws no current from the circuit. Every converter and comparator deck carries it, so dc_linearity and the comparator decks, which cannot repeat a run, no longer depend on the order of the extracted capacitors for this. The command benches still repeat a run that stops, with finer points around the stop (the note on forced time points).
