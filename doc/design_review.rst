@@ -185,8 +185,8 @@ The release with the drawn front end, the model, the engine and the logic was re
    * - H6
      - minor
      - Random stops at the isolbox in 3 of 16 seeded orders of the extracted capacitors.
-     - ``make stop-rate`` counts the stops of the fast dc_linearity deck over 16 seeded orders. 1 of 16 before the switch was changed and 2 of 16 after it, so a firmly held well did not change the rate, and every stop falls at the onset of the comparator's regeneration.
-     - The note on the stop rate over seeded capacitor orders.
+     - ``make stop-rate`` counts the stops of the fast dc_linearity deck over 16 seeded orders: 1 of 16 before the switch was changed and 2 of 16 after it, so a firmly held well did not change the rate, and every stop falls at the onset of the comparator's regeneration. The converter and comparator testbenches now force time points every 100 ps through that onset, which carried a stopped offset run and a stopped dc_linearity order through.
+     - The notes on the stop rate over seeded capacitor orders and on the forced points at regeneration.
    * - H7
      - serious
      - The calibration was developed on one input, and a four-level input with noise, a heavy-tailed input and two tones miss 0.25 bit at some corners.
