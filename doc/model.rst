@@ -132,12 +132,12 @@ The block decks are functions of benches/model.py, so another command bench can 
      - ikabin_core with the comparator clock held low and the switch lines driven as the sequencer drives them, for the decisions of an ideal array with 21 units (about 50 fF) of top-plate parasitic, close to what the decks measure, so the sequence follows the transistors' except in the last few decisions. Supplies, reference and inputs come up from zero as in the converter benches, and the levels follow each other as in the transistor runs, one conversion a microsecond after one lead-in conversion. Both top plates are read at the rising edge of every evaluation, which gives the held value (the sampling transfer), every step on the side that switched and the change of the other side.
    * - model_offset
      - two, at 0.03 and 0.5 V
-     - benches/comparator_bench.spice without mismatch: 4 bisection steps over +-2 mV after a negative decision, then 3 over +-1 mV around that result after a positive one, both to a window of 0.25 mV. The run fails if a threshold lies at the edge of its range, a first decision does not have the sign of its step, or a step gives no single decision.
+     - benches/comparator_bench.spice without mismatch, on a conversion's timing and residue: 7 bisection steps over +-2.5 mV after a negative decision, then 5 over +-0.5 mV around that result after a positive one, to 39 and 31 uV, with one more level where a threshold lies in an edge cell. The run fails if a search finds no threshold after five moves of its window, a level gives no single decision, or a level next to a threshold did not follow a decision of the opposite sign. The deck prints the memory, the threshold after a 0 less that after a 1.
    * - model_noise
      - two, at the same common modes
      - benches/comparator_noise_bench.spice with both cdac halves, as the comparator_noise bench. The extracted front end is flat, so the deck's probes are renamed to its net names.
 
-The two common modes are the ends of the top plates' common mode in a conversion. In earlier runs of the bench with a third search at 0.25 V, its thresholds lay within 0.14 mV of the line between the two ends at every corner, inside the search's window.
+The two common modes are the ends of the top plates' common mode in a conversion. In earlier runs of the bench with a third search at 0.25 V, its thresholds lay within 0.14 mV of the line between the two ends at every corner, inside the search's window. With the residue that a conversion gives at 0.25 V (the step of c11) the slow corner showed a memory of 3.25 mV until the comparator's latch sources were joined in reset, and none since (the note on the comparator's memory after a decision on a large residue).
 
 The held value at the end of a conversion's hold time against the input is the held value at the first decision less the steps and drifts that follow, so the DAC deck gives the sampling transfer of the six levels in the same run, including the leakage of the off switch through the whole hold.
 
@@ -187,7 +187,7 @@ The figures below come from ``MODEL_WORKERS=3 signoff sim signoff/ikabin.toml mo
 
 At typical and fast the model gives the transistors' decision words for all six inputs. At slow it decides 0 and 1 for d1 and d0 at -0.179348 V, where the transistors decide 1 and 0, which moves the unrounded code by w1 - w0 (0.478 LSB). With the design weights the unrounded code moves in steps of w0, so 0.000 means equal words, and a single differing last decision shows as 0.478 LSB. Judged at the levels themselves, the ``.ci/run`` of commit 0e114d8 gave 0.478, 0.000 and 0.478 LSB at typical, slow and fast.
 
-The spread of the steps grows toward the smallest capacitors, and at fast it is 5.6% and 4.6% for c1 on sides p and n, 4.0% and 4.4% for c2, 2.6% and 2.9% for c3 and 1.2% and 1.3% for c4, against at most 0.7% at typical and 0.9% at slow. Each measured step includes what its top plate leaks over the bit period. At fast the drift of the idle side over the bit periods of c1 to c5 lies between 0.02 and 0.12 mV and moves with the input by up to 0.08 mV, a large part of c1's step of about 0.8 mV, so a leak that depends on the input would give spreads of this size. The cause was not traced further here.
+The spread of the steps grows toward the smallest capacitors, and at fast it is 5.6% and 4.6% for c1 on sides p and n, 4.0% and 4.4% for c2, 2.6% and 2.9% for c3 and 1.2% and 1.3% for c4, against at most 0.7% at typical and 0.9% at slow. Each measured step includes what its top plate leaks over the bit period. At fast the drift of the idle side over the bit periods of c1 to c5 lies between 0.02 and 0.12 mV and moves with the input by up to 0.08 mV, a large part of c1's step of about 0.8 mV, so a leak that depends on the input would give spreads of this size. The cause was the input's leakage through the off switch, and the split switch whose middle joins the well in hold took c1's spread at fast to 1.2% (``.ci/run`` of commit ee0a191).
 
 Each term of the model was removed in turn from the parameter files of these runs and the six inputs converted again by hand, with the same lead-in conversions. Without the held error the agreement is 1.43 LSB at every corner. Without the drift of the idle side (mostly coupling through the comparator's input pair, and at fast also leakage through the off switch, as the earlier runs at the levels showed) it is 0.478 LSB at every corner, and so it is without the threshold. Settling changes no word at any corner, because every step has settled to well under 0.1 LSB within the 31 ns it has.
 

@@ -92,7 +92,7 @@ At 0.03 and 0.5 V the memory is now within one step of the search at every corne
 
 With the new thresholds, calibration_sets gives 0.181 bit at the slow corner (``signoff sim signoff/ikabin.toml calibration_sets --corner slow``, worst set 4) and 0.347 bit at the fast corner (the same at ``--corner fast``, worst set 18), both on the extracted front end, worktree before commit 632bf63, against 0.333 and 0.606 bit before. The slow corner now meets 0.25 bit. The typical corner gives 0.122 bit (the same at ``--corner typical``, worst set 1) against 0.159 bit in the ``.ci/run`` of commit 0e114d8.
 
-The fast corner still misses. Its thresholds carry no memory now, so the remaining gap does not come from the comparator. In the parameter file of that fast run the step of c1 moves from 0.832 to 0.787 mV on side p over the six levels, while side n moves the other way, against 0.918 to 0.927 mV at the slow corner. A step that depends on the input in opposite directions on the two halves points at leakage through the off sampling switch during the decisions. This was not isolated here.
+The fast corner still missed then. Its thresholds carried no memory, so the remaining gap did not come from the comparator. In the parameter file of that fast run the step of c1 moves from 0.832 to 0.787 mV on side p over the six levels, while side n moves the other way, against 0.918 to 0.927 mV at the slow corner. A step that depends on the input in opposite directions on the two halves points at leakage through the off sampling switch during the decisions, which the split switch below removed.
 
 After the longer tracking
 -------------------------
@@ -116,6 +116,42 @@ After the longer tracking
      - -0.047 mV
 
 The memory stays within two steps of the search (31 uV each), against +0.016 mV at both common modes with 60 ns of tracking. The same run gives an agreement of 0.000 LSB and a model SNDR of 59.06 dB, and the same command at commit 1b48498, whose searches differ only in how they stop on a failed level, gives the same figures. The typical and slow corners of the model bench and calibration_sets were not run again after the change.
+
+Calibration on the mended switch and testbench
+----------------------------------------------
+
+calibration_sets was run again after each change that the runs above pointed at. Every figure is the worst gap of the 20 sets, on the extracted front end.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Run
+     - typical
+     - slow
+     - fast
+   * - testbench of a conversion's residue and timing, single switch
+     - ``signoff sim``, worktree before commit 632bf63
+     - 0.122
+     - 0.181
+     - 0.347
+   * - split switch whose middle joins the well in hold
+     - ``signoff sim ... --corner fast`` on commit a87935b
+     -
+     -
+     - 0.265
+   * - latch sources joined in reset, 218.75 ns of tracking, power-up start with ``uic``
+     - ``.ci/run`` of commit ee0a191
+     - 0.162
+     - 0.222
+     - 0.233
+   * - forced time points at regeneration
+     - ``.ci/run`` of commit 1cbe72d
+     - «cs_t»
+     - «cs_s»
+     - «cs_f»
+
+At the fast corner the split switch took the steps' spread over the levels from 5.6% to 1.2% (c1, side p) and the gap from 0.347 to 0.265 bit. In that run the worst set kept a gap of 0.201 bit with the comparator's noise set to zero in the model, and 0.198 bit with it at 0.8 times its value (runs by hand of the same parameters through the model and the numpy reference), so what remained there was the engine's estimate from the histogram rather than the comparator. The runs of commit ee0a191 met 0.25 bit at every corner, with 0.017 bit to spare at the fast corner.
 
 Engine variants
 ---------------
