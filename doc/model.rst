@@ -187,7 +187,7 @@ The figures below come from ``MODEL_WORKERS=3 signoff sim signoff/ikabin.toml mo
 
 At typical and fast the model gives the transistors' decision words for all six inputs. At slow it decides 0 and 1 for d1 and d0 at -0.179348 V, where the transistors decide 1 and 0, which moves the unrounded code by w1 - w0 (0.478 LSB). With the design weights the unrounded code moves in steps of w0, so 0.000 means equal words, and a single differing last decision shows as 0.478 LSB. Judged at the levels themselves, the ``.ci/run`` of commit 0e114d8 gave 0.478, 0.000 and 0.478 LSB at typical, slow and fast.
 
-The spread of the steps grows toward the smallest capacitors, and at fast it is 5.6% and 4.6% for c1 on sides p and n, 4.0% and 4.4% for c2, 2.6% and 2.9% for c3 and 1.2% and 1.3% for c4, against at most 0.7% at typical and 0.9% at slow. Each measured step includes what its top plate leaks over the bit period. At fast the drift of the idle side over the bit periods of c1 to c5 lies between 0.02 and 0.12 mV and moves with the input by up to 0.08 mV, a large part of c1's step of about 0.8 mV, so a leak that depends on the input would give spreads of this size. The cause was the input's leakage through the off switch, and the split switch whose middle joins the well in hold took c1's spread at fast to 1.2% (``.ci/run`` of commit ee0a191).
+The spread of the steps grows toward the smallest capacitors, and at fast it is 5.6% and 4.6% for c1 on sides p and n, 4.0% and 4.4% for c2, 2.6% and 2.9% for c3 and 1.2% and 1.3% for c4, against at most 0.7% at typical and 0.9% at slow. Each measured step includes what its top plate leaks over the bit period. At fast the drift of the idle side over the bit periods of c1 to c5 lies between 0.02 and 0.12 mV and moves with the input by up to 0.08 mV, a large part of c1's step of about 0.8 mV, so a leak that depends on the input would give spreads of this size. The cause was the input's leakage through the off switch, and the split switch whose middle joins the well in hold took the largest spread at fast to 1.2% (step_spread 0.0124 in the ``.ci/run`` of commit ee0a191).
 
 Each term of the model was removed in turn from the parameter files of these runs and the six inputs converted again by hand, with the same lead-in conversions. Without the held error the agreement is 1.43 LSB at every corner. Without the drift of the idle side (mostly coupling through the comparator's input pair, and at fast also leakage through the off switch, as the earlier runs at the levels showed) it is 0.478 LSB at every corner, and so it is without the threshold. Settling changes no word at any corner, because every step has settled to well under 0.1 LSB within the 31 ns it has.
 
