@@ -87,13 +87,13 @@ comparator_offset
 Layout
 ------
 
-The front end is drawn by layout/frontend.tcl, which sources layout/comparator.tcl and layout/bootswitch.tcl, and is built by ``make layout`` into build/layout/frontend.gds. Every device comes from the kit's Magic generators, and the wiring is drawn as boxes by the scripts. The cell is 179.9 x 52.4 um (9426 um2 as the bounding box). The comparator (44.0 x 32.6 um) sits on the axis, switch xswitchp (54.2 x 24.5 um) to its left and xswitchn, its mirror image, to its right, each with its vout at the height of the comparator's input, so the two top-plate routes are mirror images of equal length. The ports are labelled on Metal3: vinp and vinn at the outer edges, topp and topn at the top edge above the two junctions, where the DAC halves attach, sample, compclk, compp and compn at the bottom edge, and vdd and vss as straps along the top and bottom.
+The front end is drawn by layout/frontend.tcl, which sources layout/comparator.tcl and layout/bootswitch.tcl, and is built by ``make layout`` into build/layout/frontend.gds. Every device comes from the kit's Magic generators, and the wiring is drawn as boxes by the scripts. The cell is 179.9 x 52.4 um (9426 um2 as the bounding box). The comparator (44.0 x 32.6 um) sits on the axis, switch xswitchp (65.0 x 29.3 um) to its left and xswitchn, its mirror image, to its right, each with its vout at the height of the comparator's input, so the two top-plate routes are mirror images of equal length. The ports are labelled on Metal3: vinp and vinn at the outer edges, topp and topn at the top edge above the two junctions, where the DAC halves attach, sample, compclk, compp and compn at the bottom edge, and vdd and vss as straps along the top and bottom.
 
 .. image:: frontend_layout.png
 
 The comparator has three rows, NMOS at the bottom, the input pair in the middle and PMOS on top, each device in its own guard ring. The input pair is one row of ten 4 um fingers in one diffusion: a dummy, M6, M6, M7, M7, M7, M7, M6, M6 and a dummy, so both centroids lie on the axis. The dummies have gate, source and drain on the tail (M22 in the schematic). M8/M9, M10/M11, M12/M13, M14/M15, M16/M17, M18 to M21, M23/M24 and C1/C2 are mirror images about the axis with their gates in the same direction. M23 and M24 sit in the PMOS row between M2 or M4 and M14 or M15, in one well with their neighbours. Each latch source rises to its own half on Metal3, and the two halves meet on Metal3 across the axis above the input pair. Each differential pair of tracks runs between vdd and vss shield tracks, so both halves see the same neighbours. The clock inverters and the tail M5 sit on the axis.
 
-The switch is one row of NMOS and one row of PMOS in columns, with m32, m34 and m36 in the isolated p-well of an isolbox of 8.87 x 7.77 um (outer edge of its n-ring) and m33, m35 and m37 in the n-well of top above it. Its capacitors lie on Metal5 and TopMetal1 over the devices.
+The switch is one row of NMOS and one row of PMOS in columns, with the two halves m32 and m38, m34, m36 and m39 in the isolated p-well of an isolbox of 11.89 x 10.77 um (outer edge of its n-ring), the kick diode m41 in an isolbox of its own (4.48 x 5.07 um, its n-ring on kick), and m33, m35 and m37 in the n-well of top above them. Its capacitors lie on Metal5 and TopMetal1 over the devices.
 
 The drawn front end is checked by ``signoff run signoff/frontend.toml``: DRC in the kit's KLayout deck, and the extraction check, which matches the project's own extracted netlist (layout/extract.py) against spice/frontend.spice and requires at least half of Magic's capacitance. Its LVS stands open, because the sign-off command's schematic reader has no device kind for the isolbox, and ``make lvs`` (layout/lvs.py, the kit's KLayout LVS deck on the same GDS) stands in. The notes on the isolbox extraction and the front-end LVS give the details.
 
