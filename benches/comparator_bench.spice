@@ -71,6 +71,16 @@ xclock compclk clock_input vdd vss sg13g2_buf_1
 
 xfrontend vinp vinn topp topn sample compclk compp compn vdd vss frontend
 
+* time points every 0.5 ns through the power-up: with uic the first steps are long, and a
+* comparator_offset run stopped 12 ns into the ramp at an isolbox junction without them
+vpowerup powerup_grid 0 pwl(
++ 0 0 0.5n 1m 1n 0 1.5n 1m 2n 0 2.5n 1m 3n 0 3.5n 1m 4n 0 4.5n 1m 5n 0 5.5n 1m 6n 0 6.5n 1m
++ 7n 0 7.5n 1m 8n 0 8.5n 1m 9n 0 9.5n 1m 10n 0 10.5n 1m 11n 0 11.5n 1m 12n 0 12.5n 1m 13n 0
++ 13.5n 1m 14n 0 14.5n 1m 15n 0 15.5n 1m 16n 0 16.5n 1m 17n 0 17.5n 1m 18n 0 18.5n 1m 19n 0
++ 19.5n 1m 20n 0 20.5n 1m 21n 0 21.5n 1m 22n 0 22.5n 1m 23n 0 23.5n 1m 24n 0 24.5n 1m 25n 0
++ )
+rpowerup powerup_grid 0 1meg
+
 * time points every 100 ps from 0.5 to 3.5 ns into each evaluation, where the regeneration starts:
 * without them ngspice's Newton iterates can run away there into an isolbox junction of a switch
 * and stop the run with "Timestep too small" (the note on the forced points at regeneration)
