@@ -1,5 +1,5 @@
-Isolated-well timestep stop: forced points at regeneration
-==========================================================
+Isolated-well timestep stop: forced points at regeneration and power-up
+=======================================================================
 
 The ``.ci/run`` of commit ee0a191 (started 2026-12-21 22:43 UTC) lost one of the 48 comparator_offset runs, mismatch sample 7 at 0.25 V common mode, to the stop described in the notes on the isolated-well timestep: its first transient ended at 441.59 ns with "Timestep too small" at the deep n-well junction (douter) of the positive switch's isolbox, 2.6 ns into the measured evaluation. The search then had no decision and the run gave no value. The comparator decks are run by the sign-off command itself, so they cannot repeat a stopped run as the project's command benches do.
 
@@ -38,3 +38,8 @@ Fix
 ---
 
 benches/converter.spice and benches/comparator_bench.spice hold a source (vregeneration) whose corners fall every 100 ps from 0.5 to 3.5 ns after the start of every clock cycle (the converter) or of each evaluation (the comparator testbench), on a node of its own behind 1 MOhm. The corners are breakpoints, so ngspice cannot enter the regeneration with the long step that let its iterates run away. The source draws no current from the circuit. Every converter and comparator deck carries it, so dc_linearity and the comparator decks, which cannot repeat a run, no longer depend on the order of the extracted capacitors for this. The command benches still repeat a run that stops, with finer points around the stop (the note on forced time points).
+
+Power-up
+--------
+
+The next ``.ci/run``, of commit 1cbe72d (started 2026-12-21 23:35 UTC), lost comparator_offset mismatch sample 6 at 0 V common mode in its first transient, now 12.15 ns into the power-up ramp, at the same junction of the positive switch's isolbox. With ``uic`` ngspice took 39 steps to that point. The first transient of that run, repeated by hand on its deck and extracted netlist, stopped at the same instant, ran through with points forced every 500 ps over the first 25 ns (1125 time points for the whole transient), and ran through with points every 100 ps too (1993 time points). Both testbenches now hold a second source (vpowerup) with corners every 0.5 ns over the 20 ns ramp and 5 ns after it. That run was stopped by hand once the failure was found.
