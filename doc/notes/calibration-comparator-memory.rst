@@ -145,8 +145,8 @@ calibration_sets was run again after each change that the runs above pointed at.
      - 0.162
      - 0.222
      - 0.233
-   * - forced time points at regeneration
-     - ``.ci/run`` of commit 1cbe72d
+   * - forced time points at regeneration and power-up
+     - ``.ci/run`` of commit a4eb468
      - «cs_t»
      - «cs_s»
      - «cs_f»
