@@ -75,7 +75,7 @@ Running
 Results
 -------
 
-The results below come from ``python3 -m benches.crossings -j 3``, started on 2026-12-21 at 02:29 UTC on commit d288275 (the released circuits), beside other simulations on the 8 cores. The comparator benches and dc_linearity ran on the extracted front end (the configuration gives the front end its ``layout`` and ``extracted`` keys, as the sign-off configuration does), with the DAC, drivers and logic boundary from their schematics. The stress bench ran on the bootswitch schematic. No run used mismatch, and codes are reconstructed with the design weights. The whole run took 30.6 minutes of wall time.
+The results below come from ``python3 -m benches.crossings -j 3``, started on 2026-12-21 at 02:29 UTC on commit d288275 (the released circuits), beside other simulations on the 8 cores. The comparator benches and dc_linearity ran on the extracted front end (the configuration gives the front end its ``layout`` and ``extracted`` keys, as the sign-off configuration does), with the DAC, drivers and logic boundary from their schematics. The stress bench ran on the bootswitch schematic. No run used mismatch, and codes are reconstructed with the design weights. The whole run took 30.6 minutes of wall time. These results predate the split sampling switch with its kick diode, the joined latch sources of the comparator and the comparator testbench on a conversion's timing, and the crossings have not been run again on the present circuits.
 
 .. list-table::
    :header-rows: 1
