@@ -81,13 +81,19 @@ vpowerup powerup_grid 0 pwl(
 + )
 rpowerup powerup_grid 0 1meg
 
-* time points every 100 ps from 0.5 to 3.5 ns into each evaluation, where the regeneration starts:
-* without them ngspice's Newton iterates can run away there into an isolbox junction of a switch
-* and stop the run with "Timestep too small" (the note on the forced points at regeneration)
+* time points every 100 ps from 0.5 to 3.5 ns into each evaluation, where the regeneration starts,
+* and every 0.5 ns on to 30 ns for a slow one: without them ngspice's Newton iterates can run away
+* into an isolbox junction of a switch and stop the run with "Timestep too small" (the note on the
+* forced points at regeneration and power-up)
 vregeneration regeneration_grid 0 pwl(
 + 0 0 0.5n 0 0.6n 1m 0.7n 0 0.8n 1m 0.9n 0 1.0n 1m 1.1n 0 1.2n 1m 1.3n 0 1.4n 1m 1.5n 0
 + 1.6n 1m 1.7n 0 1.8n 1m 1.9n 0 2.0n 1m 2.1n 0 2.2n 1m 2.3n 0 2.4n 1m 2.5n 0 2.6n 1m 2.7n 0
-+ 2.8n 1m 2.9n 0 3.0n 1m 3.1n 0 3.2n 1m 3.3n 0 3.4n 1m 3.5n 0 3.6n 0 62.5n 0
++ 2.8n 1m 2.9n 0 3.0n 1m 3.1n 0 3.2n 1m 3.3n 0 3.4n 1m 3.5n 0 4n 1m 4.5n 0 5n 1m 5.5n 0
++ 6n 1m 6.5n 0 7n 1m 7.5n 0 8n 1m 8.5n 0 9n 1m 9.5n 0 10n 1m 10.5n 0 11n 1m 11.5n 0 12n 1m
++ 12.5n 0 13n 1m 13.5n 0 14n 1m 14.5n 0 15n 1m 15.5n 0 16n 1m 16.5n 0 17n 1m 17.5n 0 18n 1m
++ 18.5n 0 19n 1m 19.5n 0 20n 1m 20.5n 0 21n 1m 21.5n 0 22n 1m 22.5n 0 23n 1m 23.5n 0 24n 1m
++ 24.5n 0 25n 1m 25.5n 0 26n 1m 26.5n 0 27n 1m 27.5n 0 28n 1m 28.5n 0 29n 1m 29.5n 0 30n 1m
++ 30.5n 0 62.5n 0
 + ) r=0 td=376.5n
 rregeneration regeneration_grid 0 1meg
 

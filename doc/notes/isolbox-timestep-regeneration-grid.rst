@@ -43,3 +43,8 @@ Power-up
 --------
 
 The next ``.ci/run``, of commit 1cbe72d (started 2026-12-21 23:35 UTC), lost comparator_offset mismatch sample 6 at 0 V common mode in its first transient, now 12.15 ns into the power-up ramp, at the same junction of the positive switch's isolbox. With ``uic`` ngspice took 39 steps to that point. The first transient of that run, repeated by hand on its deck and extracted netlist, stopped at the same instant, ran through with points forced every 500 ps over the first 25 ns (1125 time points for the whole transient), and ran through with points every 100 ps too (1993 time points). Both testbenches now hold a second source (vpowerup) with corners every 0.5 ns over the 20 ns ramp and 5 ns after it. That run was stopped by hand once the failure was found.
+
+Slow regeneration under the planted comparator fault
+----------------------------------------------------
+
+In the ``.ci/run`` of commit a4eb468 (started 2026-12-22 00:07 UTC) every row of the specification passed, but the planted comparator fault was not caught: with its narrow tail the comparator regenerates some 20 ns into the evaluation, past the forced points, and comparator_delay at the slow corner and 0.5 V stopped at 399.36 ns at the same isolbox junction, which the sign-off command counts as a run without a value, not as a miss. That transient, repeated by hand on the fault run's deck and netlist, stopped at the same instant, and ran through with points every 500 ps from 3.5 to 30 ns into each evaluation (31 s to the stop without them, 39 s through with them). The comparator testbench now forces points every 0.5 ns from 3.5 to 30 ns into each evaluation as well. No whole ``.ci/run`` was made after this change.

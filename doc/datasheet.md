@@ -1,6 +1,6 @@
 # Ikabin datasheet
 
-Ikabin is a 10-bit, 1 MS/s differential SAR ADC in IHP SG13G2 with a sub-radix-2 capacitor DAC, monotonic switching and a blind start-up calibration of its weights. This sheet describes the converter core on transistors, its logic (sequencer, calibration engine and reconstruction) and the real-number model that carries the converter through the calibration. The front end (comparator and both sampling switches) is drawn, and every transistor figure below comes from the extracted front end with the DAC, drivers and logic boundary from their schematics, in the `.ci/run` of commit 0e114d8 on a clean clone (started 2026-12-21 13:49 UTC), and so do the model rows and the plots. Model figures come from the real-number model with its parameters measured by block decks on that extracted front end at the same corner, and logic figures from RTL simulation.
+Ikabin is a 10-bit, 1 MS/s differential SAR ADC in IHP SG13G2 with a sub-radix-2 capacitor DAC, monotonic switching and a blind start-up calibration of its weights. This sheet describes the converter core on transistors, its logic (sequencer, calibration engine and reconstruction) and the real-number model that carries the converter through the calibration. The front end (comparator and both sampling switches) is drawn, and every transistor figure below comes from the extracted front end with the DAC, drivers and logic boundary from their schematics, in the `.ci/run` of commit ee0a191 on a clean clone (started 2026-12-21 22:43 UTC), and so do the model rows, the routed logic and the plots. Model figures come from the real-number model with its parameters measured by block decks on that extracted front end at the same corner, logic figures from RTL simulation, and timing figures from the routed logic.
 
 ## Operating conditions
 
@@ -35,6 +35,10 @@ Ikabin is a 10-bit, 1 MS/s differential SAR ADC in IHP SG13G2 with a sub-radix-2
 | code[9:0], code_valid | output | output code of the last conversion, valid for the cycle in which it is first presented |
 | cal_done, cal_error | output | calibration finished, and finished without weights |
 
+## Power-up
+
+The sampling switches hold a defined state in hold for any supply ramp (1 us, 10 us and 1 ms were simulated at the slow and fast corners). A conversion that starts with the supply ramp, while sample is high, is taken before the boot capacitors have charged: at the slow corner the first of the dc_linearity inputs came out 2 codes low when it was the first conversion after power-up (`signoff sim signoff/ikabin.toml dc_linearity --corner slow` on commit 07f2ee1, extracted front end). The start-up calibration begins with that conversion and runs for 196,608 more, so no weight depends on it.
+
 ## Calibration
 
 After reset the engine watches three phases of 65536 conversions and then solves for the twelve weights, 3,148,852 clock cycles in all (197 ms at 16 MHz). Until cal_done, and for good after cal_error, the codes use the design weights. The input may be any signal that covers more than half of the range, and mid-scale with it: the benches use band-limited Gaussian noise of 0.3 V sigma differential. The output code is min(1023, (sum of dk weight_k + 32) >> 6), with weights in unsigned Q10.6 that sum to 1023 x 64. The engine's rules and fixed-point widths are in the engine description (doc/engine.rst).
@@ -43,24 +47,28 @@ After reset the engine watches three phases of 65536 conversions and then solves
 
 | Figure | Condition | Min | Typ | Max | Limit | Run |
 |---|---|---|---|---|---|---|
-| DC endpoint error, inner four of six inputs | +-90% of full scale, every corner, design weights | 0.4 | 0.6 | 0.8 | 2 LSB | dc_linearity, extracted |
-| Differential full scale | every corner | 1.9671 | 1.9671 | 1.9692 | 1.9 to 2.05 Vpp | dc_linearity, extracted |
-| SINAD, design weights | -1 dBFS, 13/32 fs, 32 samples, typical | | 62.18 | | 57 dB min | conversion, extracted |
-| Power of analog blocks, drivers and reference | 1 MS/s, typical | | 17.50 | | 60 uW | conversion, extracted |
+| DC endpoint error, inner four of six inputs | +-90% of full scale, every corner, design weights | 0.4 | 0.4 | 0.4 | 2 LSB | dc_linearity, extracted |
+| Differential full scale | every corner | 1.9671 | 1.9671 | 1.9671 | 1.9 to 2.05 Vpp | dc_linearity, extracted |
+| SINAD, design weights | -1 dBFS, 13/32 fs, 32 samples, typical | | 62.07 | | 57 dB min | conversion, extracted |
+| Power of analog blocks, drivers and reference | 1 MS/s, typical | | 17.89 | | 60 uW | conversion, extracted |
 | Code shift under supply ripple | 30 mVpp, 5.3 MHz square, every corner | 0.000 | 0.000 | 0.000 | 1.5 LSB | supply_ripple, extracted |
-| Comparator noise, estimate from .noise | vcm 0 to 0.5 V, every corner | 123.3 | 168.6 | 216.7 | 400 uV | comparator_noise, extracted |
-| Comparator decision time at 1 mV | slow corner, vcm 0 to 0.5 V, after an opposite decision | 3.97 | | 8.63 | 10 ns | comparator_delay, extracted |
-| Comparator offset, mean +-3 sigma | 16 mismatch samples, typical, vcm 0 to 0.5 V | -5.99 | | 4.20 | +-20 mV | comparator_offset, extracted |
-| Model against transistors, six DC inputs | every corner, unrounded codes | 0.000 | 0.478 | 0.478 | 1 LSB | model, model and extracted |
-| SNDR after one calibration | -1 dBFS, 4096 samples, every corner | 57.82 | 59.68 | 59.68 | 57 dB min (58 dB stretch) | model, model |
-| ENOB gap, worst of 20 capacitor sets at 5% | true-weight less calibrated ENOB, every corner | 0.159 | 0.159 | 0.606 | 0.25 bits, unmet at slow and fast | calibration_sets, model |
-| Uncalibrated ENOB, worst of the same sets | every corner | 8.537 | 8.543 | 8.547 | printed | calibration_sets, model |
+| Comparator noise, estimate from .noise | vcm 0 to 0.5 V, every corner | 123.3 | 168.9 | 217.1 | 400 uV | comparator_noise, extracted |
+| Comparator decision time at 1 mV | slow corner, vcm 0 to 0.5 V, after an opposite decision on a conversion's residue | 4.02 | | 8.45 | 10 ns | comparator_delay, extracted |
+| Comparator memory, threshold after a 0 less after a 1 | vcm 0 to 0.5 V | -0.31 | | 0 | printed | comparator_delay and comparator_offset, extracted |
+| Comparator offset, mean +-3 sigma | 16 mismatch samples, typical, vcm 0 to 0.5 V | «co_min» | | «co_max» | +-20 mV | comparator_offset, extracted |
+| Model against transistors, six DC inputs off the DAC levels | every corner, unrounded codes | 0.000 | 0.000 | 0.000 | 1 LSB | model, model and extracted |
+| SNDR after one calibration | -1 dBFS, 4096 samples, every corner | 59.06 | 59.36 | 59.36 | 57 dB min (58 dB stretch) | model, model |
+| ENOB gap, worst of 20 capacitor sets at 5% | true-weight less calibrated ENOB, every corner | 0.162 | 0.162 | 0.229 | 0.25 bits | calibration_sets, model |
+| Uncalibrated ENOB, worst of the same sets | every corner | 8.478 | 8.523 | 8.523 | printed | calibration_sets, model |
 | Engine against its numpy reference | 22 model decision streams | | 0 failures | | 0 | engine_bench, RTL |
 | Unknown outputs after reset | ikabin_logic in Icarus, 37 output bits | | 0 | | 0 | engine_reset, RTL |
-| Sampling switch Ron | vin 0 to 1.0 V, ff, 85 C at 1.32 V and at 1.08 V | 248 | | 343 | 500 ohm | `make stress`, schematic (b) |
-| Front-end area and wiring | drawn front end | | 7537 um2, 606.9 fF | | | `signoff run signoff/frontend.toml`, extracted |
+| Worst setup and hold slack of the routed logic | slow and fast Liberty corners, 5% derate | 0.087 | | | 0 ns min | logic_flow, routed |
+| Routing and antenna violations | routed logic | | 0 | | 0 | logic_flow, routed |
+| Sampling switch Ron | vin 0 to 1.0 V, ff, 85 C at 1.32 V and at 1.08 V | 249 | | 406 | 500 ohm | `make stress`, schematic (b) |
+| Input-dependent hold droop | ff, 85 C, 1.32 V and 1.08 V, top plate at 0.04 and 0.5 V | | | 0.056 | 0.1 mV/us | `make stress`, schematic (b) |
+| Front-end area and wiring | drawn front end | | 9426 um2, 728.6 fF | | | `signoff run signoff/frontend.toml`, extracted |
 
-The typical column gives the typical corner (for the comparator noise at 0 V common mode). The model's SNDR is 59.68 dB at typical, 59.53 dB at slow and 57.82 dB at fast. The row marked (b) comes from `make stress` in the same `.ci/run`, which holds only the two fast corners. The logic was routed by `make logic-flow` on commit 665d81d, by hand and outside the sign-off run (started 2026-12-21 14:58 UTC): 15,947 cells and 307,759 um2 of placed cells at 53% of the core, worst setup slack 0.238 ns (slow) and hold slack 0.079 ns (fast), and no routing or antenna violation. One fanout violation of a repair buffer (10 pins against 8) is open (doc/logic.rst).
+The typical column gives the typical corner (for the comparator noise at 0 V common mode). The model's SNDR is 59.36 dB at typical, 59.18 dB at slow and 59.06 dB at fast, and calibration_sets gives 0.162, 0.219 and 0.229 bit there. The rows marked (b) come from `make stress` in the same `.ci/run`, which holds Ron and the hold droop at ff, 85 C, at 1.32 V and at 1.08 V. The logic was routed by the logic_flow bench of the same run in 18.5 minutes: 15,947 cells, worst setup slack 0.279 ns (slow) and hold slack 0.087 ns (fast), and no routing, antenna, slew, capacitance or fanout violation (doc/logic.rst).
 
 ## Curves
 
