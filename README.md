@@ -27,7 +27,7 @@ Corners are typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -40 C, passives wcs) an
 | analog_power | analog blocks, drivers and reference at 1 MS/s | 60 uW | 17.89 | | |
 | comparator_noise | input-referred noise, estimate from .noise, worst of vcm 0, 0.25, 0.5 V | 400 uV | 168.9 | 136.3 | 217.1 |
 | comparator_delay | decision at 1 mV overdrive after an opposite decision on a conversion's residue, worst of vcm 0, 0.25, 0.5 V | 10 ns | | 8.45 | |
-| comparator_offset | mean +-3 sigma of 16 mismatch samples, worst of vcm 0, 0.25, 0.5 V | +-20 mV | «co_t» | | |
+| comparator_offset | mean +-3 sigma of 16 mismatch samples, worst of vcm 0, 0.25, 0.5 V | +-20 mV | -7.78 to 5.98 | | |
 | model_agreement | largest difference of the model's and the transistors' unrounded codes, six DC inputs a third of an LSB inside the DAC deck's levels | 1 LSB | 0.000 | 0.000 | 0.000 |
 | model_sndr | model, -1 dBFS sine of 4096 samples after one start-up calibration | 57 dB min | 59.36 | 59.18 | 59.06 |
 | model_sndr_stretch | the same | 58 dB min, stretch | 59.36 | 59.18 | 59.06 |
@@ -76,7 +76,7 @@ The front end holds two of the kit's isolboxes in each switch (the switch's well
 | engine_reset | command: an Icarus run of ikabin_logic from reset | reset_unknown, reset_checked | under 0.1 min |
 | logic_flow | command: `flow/run.sh`, the kit's stock OpenROAD flow on every core, then a timing report at each Liberty corner | flow_setup_slack, flow_hold_slack, flow_violations | 18.5 min |
 
-Each time is the wall time of one run during the `.ci/run` of commit a4eb468 on a clean clone, started 2026-12-22 00:07 UTC on the 8-core machine with nothing else of the project running. The command benches run up to four single-threaded ngspice side by side, the logic flow runs its router on every core, and `make test` runs pytest, the stress bench, the LVS stand-in and both configurations side by side, so the eight cores are shared by about twenty processes for most of the run. The sign-off command starts the benches in the order of the rows of the limits file, so the logic flow starts last. «ci_timeline»
+Each time is the wall time of one run during the `.ci/run` of commit a4eb468 on a clean clone, started 2026-12-22 00:07 UTC on the 8-core machine with nothing else of the project running. The command benches run up to four single-threaded ngspice side by side, the logic flow runs its router on every core, and `make test` runs pytest, the stress bench, the LVS stand-in and both configurations side by side, so the eight cores are shared by about twenty processes for most of the run. The sign-off command starts the benches in the order of the rows of the limits file, so the logic flow starts last. In that run the benches took 55.8 minutes and the faults 8.2 minutes, and the logic flow started 37 minutes in. The planted comparator fault was not caught there: under it comparator_delay stopped at an isolbox junction (the note on the forced points at regeneration and power-up), and the forced points were extended through the whole evaluation afterwards, with no whole `.ci/run` since.
 
 The whole-converter benches share `benches/converter.spice`: inputs from 50 ohm, the reference from an ideal 1.0 V behind 10 ohm into 20 pF of on-chip decoupling, the supply through 1 ohm with separate branches for the analog blocks (vdda) and the logic boundary cells (vddd), and a 16 MHz clock with 1 ns edges from 50 ohm into a kit buffer. Supply, reference and inputs come up from zero in 20 ns before reset is released, and every transient starts with `uic` from the unpowered circuit, every node at zero. The sequencer runs in Icarus through d_cosim, and each of its outputs reaches the analog side through an XSPICE bridge with 0.2 ns edges and then a kit standard cell. The co-simulation wrapper prints each decision word, which the post scripts read.
 
@@ -94,7 +94,7 @@ The project's own checks, run by `make test` beside `signoff run`:
 | `tests/test_calibration.py` | the numpy reference of the engine on ideal streams with known weights, each rule of its gap vectors, windows, peaks and ends in both orders, cal_error, and refused streams |
 | `tests/test_calibration_sets.py` | true weights, the logic's rounding and the ENOB of ideal quantizers, and refused records |
 
-Four planted faults stand in the configurations. `tests/faults/layout_input_via.patch` leaves out the via that joins the comparator's positive input route to the gates of M6, and `make lvs` must report a mismatch with it. `tests/faults/comparator_tail_width.patch` narrows the comparator's tail device tenfold in the schematic and the layout script, and comparator_delay at the slow corner must miss its limit on the extracted front end: the layout script draws the narrow device with every route still joined, as the note "Planted comparator fault and the narrow tail device" in doc/notes describes. `tests/faults/cdac_msb_oversize.patch` types the largest DAC capacitor as 596 units instead of 496, which breaks the sub-radix-2 rule at the first decision, and model_sndr must miss its limit: the fault run of the `.ci/run` of a4eb468 gave «cdac_fault», with cal_error raised and the design weights kept. `tests/faults/engine_window_short.patch` makes the engine's left windows one code short in the RTL only, and engine_bench must count failures against the numpy reference.
+Four planted faults stand in the configurations. `tests/faults/layout_input_via.patch` leaves out the via that joins the comparator's positive input route to the gates of M6, and `make lvs` must report a mismatch with it. `tests/faults/comparator_tail_width.patch` narrows the comparator's tail device tenfold in the schematic and the layout script, and comparator_delay at the slow corner must miss its limit on the extracted front end: the layout script draws the narrow device with every route still joined, as the note "Planted comparator fault and the narrow tail device" in doc/notes describes. `tests/faults/cdac_msb_oversize.patch` types the largest DAC capacitor as 596 units instead of 496, which breaks the sub-radix-2 rule at the first decision, and model_sndr must miss its limit: the fault run of the `.ci/run` of a4eb468 gave 23.69 dB at the typical corner, 23.70 dB at the slow corner and 23.73 dB at the fast corner, with cal_error raised and the design weights kept. `tests/faults/engine_window_short.patch` makes the engine's left windows one code short in the RTL only, and engine_bench must count failures against the numpy reference.
 
 `make logic-flow` runs the same flow as the logic_flow bench (`flow/run.sh`, with the constraints of `flow/ikabin_logic.sdc`) into build/flow by hand, as the logic description (doc/logic.rst) and the note on its detailed routing describe.
 
@@ -127,4 +127,4 @@ The calibration inputs other than the band-limited Gaussian, and cal_error for w
 Open problems that no row of `signoff/pending` can hold, because the rows they touch pass in some runs and not in others:
 
 - Any bench that simulates the whole converter or the comparator could stop with "Timestep too small" at an isolbox junction of a sampling switch, at the onset of the comparator's regeneration or, with `uic`, early in the power-up ramp, where ngspice's Newton iterates run away. Which run stopped changed with the order of the extracted capacitors, which Magic writes differently each time. `make stop-rate` counted it on the fast dc_linearity deck: 1 of 16 seeded orders on the earlier switch and 2 of 16 on the present one (the note on the stop rate over seeded capacitor orders). The converter and comparator testbenches now force time points every 100 ps through every regeneration and every 0.5 ns through the power-up, which carried each stopped run that was repeated by hand through (the note on the forced points at regeneration and power-up). `make stop-rate` has not been run with them. The command benches still run a stopped run again with finer points around the stop (the note on forced time points), and the deck benches that the sign-off command runs itself cannot repeat a run.
-- «ci_time»
+- `.ci/run` took 64.6 minutes on eight cores for a4eb468, over the aim of 30 minutes. It is CPU-bound, with about twenty single-threaded simulations and the router's threads on the eight cores for most of the run, so its length follows the simulated work that the specification asks for: 25 conversions a corner in supply_ripple, 32 in conversion, seven in dc_linearity and six in the model bench, the block decks in both the model bench and calibration_sets, 48 offset searches and the routed flow. The sign-off command starts the benches in the order of the rows of the limits file, so the flow, whose rows come last, starts after the offset searches.

@@ -55,7 +55,7 @@ After reset the engine watches three phases of 65536 conversions and then solves
 | Comparator noise, estimate from .noise | vcm 0 to 0.5 V, every corner | 123.3 | 168.9 | 217.1 | 400 uV | comparator_noise, extracted |
 | Comparator decision time at 1 mV | slow corner, vcm 0 to 0.5 V, after an opposite decision on a conversion's residue | 4.02 | | 8.45 | 10 ns | comparator_delay, extracted |
 | Comparator memory, threshold after a 0 less after a 1 | vcm 0 to 0.5 V | -0.31 | | 0 | printed | comparator_delay and comparator_offset, extracted |
-| Comparator offset, mean +-3 sigma | 16 mismatch samples, typical, vcm 0 to 0.5 V | «co_min» | | «co_max» | +-20 mV | comparator_offset, extracted |
+| Comparator offset, mean +-3 sigma | 16 mismatch samples, typical, vcm 0 to 0.5 V | -7.78 | | 5.98 | +-20 mV | comparator_offset, extracted |
 | Model against transistors, six DC inputs off the DAC levels | every corner, unrounded codes | 0.000 | 0.000 | 0.000 | 1 LSB | model, model and extracted |
 | SNDR after one calibration | -1 dBFS, 4096 samples, every corner | 59.06 | 59.36 | 59.36 | 57 dB min (58 dB stretch) | model, model |
 | ENOB gap, worst of 20 capacitor sets at 5% | true-weight less calibrated ENOB, every corner | 0.162 | 0.162 | 0.229 | 0.25 bits | calibration_sets, model |
