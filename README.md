@@ -1,6 +1,6 @@
 # Ikabin
 
-Ikabin is a self-calibrating 10-bit, 1 MS/s successive-approximation ADC in IHP SG13G2 for the readout channel of a sensor chip. It runs from the 1.2 V digital supply (1.08 to 1.32 V, -40 to 85 C), takes a 1.0 V reference and converts a 2.0 Vpp differential input. A sub-radix-2 capacitor DAC (radix 1.86, eleven capacitors and twelve decisions a side) with monotonic switching gives every decision redundancy, and a blind partial-histogram calibration at start-up finds the DAC weights from whatever input arrives. This release holds the whole converter on transistors with its sequencer, the front end (comparator and both sampling switches) drawn in Magic, extracted and simulated in every converter bench, the start-up calibration engine with its numpy reference, the logic top ikabin_logic, and a real-number model whose parameters come from block decks at each corner. The logic is routed by the kit's OpenROAD flow in every sign-off run, and calibration_sets misses its limit at the fast corner (see Status).
+Ikabin is a self-calibrating 10-bit, 1 MS/s successive-approximation ADC in IHP SG13G2 for the readout channel of a sensor chip. It runs from the 1.2 V digital supply (1.08 to 1.32 V, -40 to 85 C), takes a 1.0 V reference and converts a 2.0 Vpp differential input. A sub-radix-2 capacitor DAC (radix 1.86, eleven capacitors and twelve decisions a side) with monotonic switching gives every decision redundancy, and a blind partial-histogram calibration at start-up finds the DAC weights from whatever input arrives. This release holds the whole converter on transistors with its sequencer, the front end (comparator and both sampling switches) drawn in Magic, extracted and simulated in every converter bench, the start-up calibration engine with its numpy reference, the logic top ikabin_logic, and a real-number model whose parameters come from block decks at each corner. The logic is routed by the kit's OpenROAD flow in every sign-off run, and every row of the specification is met in the last whole run (see Results and Status).
 
 ```
  vinp ─[bootswitch]─┬─ topp ─[cdac p]─ botp[10:0] ─[dacdriver p]─ swp_b[10:0]┐
