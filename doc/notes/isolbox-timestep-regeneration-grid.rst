@@ -48,3 +48,4 @@ Slow regeneration under the planted comparator fault
 ----------------------------------------------------
 
 In the ``.ci/run`` of commit a4eb468 (started 2026-12-22 00:07 UTC) every row of the specification passed, but the planted comparator fault was not caught: with its narrow tail the comparator regenerates some 20 ns into the evaluation, past the forced points, and comparator_delay at the slow corner and 0.5 V stopped at 399.36 ns at the same isolbox junction, which the sign-off command counts as a run without a value, not as a miss. That transient, repeated by hand on the fault run's deck and netlist, stopped at the same instant, and ran through with points every 500 ps from 3.5 to 30 ns into each evaluation (31 s to the stop without them, 39 s through with them). The comparator testbench now forces points every 0.5 ns from 3.5 to 30 ns into each evaluation as well. No whole ``.ci/run`` was made after this change.
+``signoff sim signoff/ikabin.toml comparator_delay --corner slow`` on commit 74fe6ff gave 17.37 to 29.85 ns on a copy with the fault's patch applied and rebuilt, so the fault is caught there, and 4.03 to 8.49 ns on the clean tree, both on the extracted front end.
