@@ -147,9 +147,9 @@ calibration_sets was run again after each change that the runs above pointed at.
      - 0.233
    * - forced time points at regeneration and power-up
      - ``.ci/run`` of commit a4eb468
-     - «cs_t»
-     - «cs_s»
-     - «cs_f»
+     - 0.162
+     - 0.219
+     - 0.229
 
 At the fast corner the split switch took the steps' spread over the levels from 5.6% to 1.2% (c1, side p) and the gap from 0.347 to 0.265 bit. In that run the worst set kept a gap of 0.201 bit with the comparator's noise set to zero in the model, and 0.198 bit with it at 0.8 times its value (runs by hand of the same parameters through the model and the numpy reference), so what remained there was the engine's estimate from the histogram rather than the comparator. The runs of commit ee0a191 met 0.25 bit at every corner, with 0.017 bit to spare at the fast corner.
 
