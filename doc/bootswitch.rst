@@ -51,10 +51,10 @@ Sizing
      - Reason
    * - m32, m38, switch halves
      - 6 um / 0.13 um each
-     - 435 ohm in series at the slow corner with 1.0 V input, under the 500 ohm limit; m38's drain gives 6 to 9 fF at vout when off
+     - 435 ohm in series on the schematic at the slow corner with 1.0 V input, under the 500 ohm target, which the drawn switch misses there. m38's drain gives 6 to 9 fF at vout when off
    * - m39, middle to the well
      - 0.3 um / 0.13 um
-     - holds middle at the well against the input's leakage through m32, leaving at most 0.056 mV/us of input-dependent droop
+     - holds middle at the well against the input's leakage through m32, leaving 0.056 mV/us of input-dependent droop for inputs of 0.05 and 0.95 V
    * - c1, boot capacitor
      - 10 x 10 um
      - 150 fF against about 30 fF of gate load, so the gate gets about 0.82 vdd
@@ -103,7 +103,7 @@ The n-ring of d1 is tied to vdd. The n-ring of d2 is on kick with its p-well, so
 Results
 -------
 
-The figures come from the schematic netlist of commit 07f2ee1. The fast rows and the power-up come from ``make stress``, the typical and slow rows from ``python3 -m benches.stress --corner typical --corner slow --startup none`` (runs in build/stress/CORNER). Ron is taken with 20 uA through the switch 190 to 250 ns into tracking. The off-state capacitance at vout is taken from the current of a 5 mV/ns ramp on vout during hold, with vin at 0.5 V, and at vout = 0 it is lowered by the switch's own leakage at 85 C. The supply power is the vdd charge of one full sample at 1 MS/s with vin at 0.5 V. The held step is the change of the top plate from 1 ns before the falling edge of sample to 20 ns after it.
+The figures come from the schematic netlist of commit 07f2ee1. The fast rows and the power-up come from ``make stress``, the typical and slow rows from ``python3 -m benches.stress --corner typical --corner slow --startup none`` (runs in build/stress/CORNER). Ron is taken with 20 uA through the switch 190 to 250 ns into tracking. The off-state capacitance at vout is taken from the current of a 5 mV/ns ramp on vout during hold, with vin at 0.5 V, and at vout = 0 it is lowered by the switch's own leakage at 85 C. The supply power is the vdd charge of one full sample at 1 MS/s with vin at 0.5 V. The held step is the change of the top plate from 1 ns before the falling edge of sample to 20 ns after it. The Ron column is the schematic's. The drawn switch has a higher Ron, and misses 500 ohm at the slow corner and at ff, 85 C, 1.08 V.
 
 .. list-table::
    :header-rows: 1
@@ -177,7 +177,7 @@ The droop deck samples the plate level (0.04 or 0.5 V) on a switch loaded by a D
      - -3.992, -3.952
      - 0.040
 
-The plate itself now falls at 85 C, by 1.2 mV/us at 0.04 V and 4.0 mV/us at 0.5 V. That is m38's subthreshold current from the plate into middle at ground. It follows the plate, which the DAC sets, and not the input. Both plates end a conversion within a few millivolts of each other, where their droops match. Early in a conversion the higher plate loses more, which changes the effective weight of the first capacitors in proportion to their size, the kind of error that the start-up calibration measures. With m39 taken out of the same netlist (middle left floating in hold) the input-dependent part at the fast corner was 0.448 and 0.292 mV/us, so the series pair alone does not cure the leak. The input-dependent part that remains at 1.08 V comes from m28, the PMOS from vin to vout, whose gate in hold stands only vdd - vin above its source. With m28 taken out of the netlist the figures at ff, 85 C, 1.08 V fell from 0.056 and 0.040 to 0.006 and 0.005 mV/us (droop deck run by hand on the netlist of 07f2ee1).
+The plate itself now falls at 85 C, by 1.2 mV/us at 0.04 V and 4.0 mV/us at 0.5 V. That is m38's subthreshold current from the plate into middle at ground. It follows the plate, which the DAC sets, and not the input. Both plates end a conversion within a few millivolts of each other, where their droops match. Early in a conversion the higher plate loses more, which changes the effective weight of the first capacitors in proportion to their size, the kind of error that the start-up calibration measures. With m39 taken out of the same netlist (middle left floating in hold) the input-dependent part at the fast corner was 0.448 and 0.292 mV/us, so the series pair alone does not cure the leak. The input-dependent part that remains at 1.08 V comes from m28, the PMOS from vin to vout, whose gate in hold stands only vdd - vin above its source. With m28 taken out of the netlist the figures at ff, 85 C, 1.08 V fell from 0.056 and 0.040 to 0.006 and 0.005 mV/us (droop deck run by hand on the netlist of 07f2ee1). With the input at 1.0 V at a 1.08 V supply the input-dependent droop exceeds 0.1 mV/us.
 
 middle returns from the input to ground with the well in hold and couples into the top plate. At the fast corner the held step 20 ns after sample falls, with the input at the plate level, is -5.09 mV at 0.04 V and -5.59 mV at 0.5 V, against -4.85 and -5.65 mV with m39 taken out, so the return of middle moves the plate by -0.23 and +0.06 mV. Between 20 and 100 ns the plate moves by 0.11 and 0.34 mV, which is the droop itself.
 

@@ -197,3 +197,8 @@ The release with the drawn front end, the model, the engine and the logic was re
      - On an ideal array at 8% unit sigma, 2 of 1000 calibrations leave a gap over 1 bit with no cal_error.
      - Not yet built: cal_error whenever the weights cannot be trusted.
      - Not covered yet.
+   * - H9
+     - minor
+     - Documents claimed calibration on any input, the schematic Ron for the drawn switch, and a hold droop without its input levels.
+     - Each statement names its input, netlist and levels.
+     - The datasheet, and calibration_inputs in ``signoff/pending``.

@@ -1,7 +1,7 @@
 Calibration engine
 ==================
 
-cal_engine finds the twelve DAC weights once after reset from the decision words of the converter, whatever the input is, by the partial-histogram method of "Blind SAR ADC Capacitor Mismatch Calibration" (Sections IV and V) with N = 12 decisions and B = 10 bits. It watches three phases of 65536 conversions each, solves for the weights in about 3100 further cycles and then holds them until the next reset. The whole calibration takes 3,148,852 cycles of the 16 MHz clock, 197 ms. ikabin/calibration.py is its numpy reference and gives the same weights, flag and cycle count bit for bit.
+cal_engine finds the twelve DAC weights once after reset from the decision words that the converter gives on an input covering more than half the range, by the partial-histogram method of "Blind SAR ADC Capacitor Mismatch Calibration" (Sections IV and V) with N = 12 decisions and B = 10 bits. It watches three phases of 65536 conversions each, solves for the weights in about 3100 further cycles and then holds them until the next reset. The whole calibration takes 3,148,852 cycles of the 16 MHz clock, 197 ms. ikabin/calibration.py is its numpy reference and gives the same weights, flag and cycle count bit for bit.
 
 .. list-table::
    :header-rows: 1
@@ -225,5 +225,7 @@ The planted fault ``tests/faults/engine_window_short.patch`` makes every left wi
 
 Limits
 ------
+
+The engine is measured on band-limited Gaussian noise of 0.3 V sigma differential, the calibration input of the model and calibration_sets benches. On a four-level input with noise, a heavy-tailed input and two tones it misses 0.25 bit at some corners (design review, H7), and an input that visits only a few tens of levels, such as a sine locked to a short sub-multiple of the clock, raises cal_error and keeps the design weights.
 
 The context nearest mid-scale lies next to the gap of d11. When capacitor errors far beyond 5% unit sigma move that gap, the right vector of a small k can fall inside it, phase two never sees it, and the engine raises cal_error (a test case with five errors of 3 to 9 sigma shows it for k = 2). No such case was met in 60 capacitor sets at 5% run by hand on the ideal converter of the tests (one array for both halves, no decision noise).

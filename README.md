@@ -1,6 +1,6 @@
 # Ikabin
 
-Ikabin is a self-calibrating 10-bit, 1 MS/s successive-approximation ADC in IHP SG13G2 for the readout channel of a sensor chip. It runs from the 1.2 V digital supply (1.08 to 1.32 V, -40 to 85 C), takes a 1.0 V reference and converts a 2.0 Vpp differential input. A sub-radix-2 capacitor DAC (radix 1.86, eleven capacitors and twelve decisions a side) with monotonic switching gives every decision redundancy, and a blind partial-histogram calibration at start-up finds the DAC weights from whatever input arrives. This release holds the whole converter on transistors with its sequencer, the front end (comparator and both sampling switches) drawn in Magic, extracted and simulated in every converter bench, the start-up calibration engine with its numpy reference, the logic top ikabin_logic, and a real-number model whose parameters come from block decks at each corner. The logic is routed by the kit's OpenROAD flow in every sign-off run, and every row of the specification is met in the last whole run (see Results and Status).
+Ikabin is a self-calibrating 10-bit, 1 MS/s successive-approximation ADC in IHP SG13G2 for the readout channel of a sensor chip. It runs from the 1.2 V digital supply (1.08 to 1.32 V, -40 to 85 C), takes a 1.0 V reference and converts a 2.0 Vpp differential input. A sub-radix-2 capacitor DAC (radix 1.86, eleven capacitors and twelve decisions a side) with monotonic switching gives every decision redundancy. A blind partial-histogram calibration finds the DAC weights at start-up from band-limited Gaussian noise, and misses on some other inputs (Status). This release holds the whole converter on transistors with its sequencer, the front end (comparator and both sampling switches) drawn in Magic, extracted and simulated in every converter bench, the start-up calibration engine with its numpy reference, the logic top ikabin_logic, and a real-number model whose parameters come from block decks at each corner. The logic is routed by the kit's OpenROAD flow in every sign-off run. In the last whole run every row of the sign-off configurations is met but the front end's LVS, which the sign-off command cannot read and for which `make lvs` stands in. Calibration on inputs other than the Gaussian is not met (Results and Status).
 
 ```
  vinp ─[bootswitch]─┬─ topp ─[cdac p]─ botp[10:0] ─[dacdriver p]─ swp_b[10:0]┐
@@ -84,7 +84,7 @@ The project's own checks, run by `make test` beside `signoff run`:
 
 | Check | What it holds |
 |---|---|
-| `make stress` | every terminal pair of every bootswitch device within vdd + 0.1 V as a transient maximum, at ff, 85 C, 1.32 V and at ff, 85 C, 1.08 V, over a +-90% alternation and a sine, with the top plate left low by a conversion, and over supply ramps of 1 us, 10 us and 1 ms with sample high and with sample low at the slow and fast corners; Ron at most 500 ohm; the input-dependent hold droop at 85 C (vin 0.95 V less 0.05 V, top plate at 0.04 and 0.5 V) at most 0.1 mV/us |
+| `make stress` | on the schematic switch, every terminal pair of every bootswitch device within vdd + 0.1 V as a transient maximum, at ff, 85 C, 1.32 V and at ff, 85 C, 1.08 V, over a +-90% alternation and a sine, with the top plate left low by a conversion, and over supply ramps of 1 us, 10 us and 1 ms with sample high and with sample low at the slow and fast corners; Ron at most 500 ohm; the input-dependent hold droop at 85 C (vin 0.95 V less 0.05 V, top plate at 0.04 and 0.5 V) at most 0.1 mV/us |
 | `make lvs` | the front end's GDS against its schematic in the kit's KLayout LVS deck |
 | `tests/test_mim_rules.py` | every cap_cmim of the cdac and ikabin_core within MIM.a, MIM.f and MIM.g |
 | `tests/test_measure.py`, `tests/test_supply_ripple.py`, `tests/test_conversion.py`, `tests/test_stress.py` | reconstruction, endpoint line, sine-fit 62.18, power, the ripple figure, the split runs and the stress parsers on inputs with known answers |
@@ -121,8 +121,7 @@ Four planted faults stand in the configurations. `tests/faults/layout_input_via.
 Built: the four analog leaves, the front end drawn and extracted, the converter core, the sequencer, the start-up calibration engine and its numpy reference, ikabin_logic with its reset test and its routed layout, the real-number model with its block decks, the benches of every row, the crossings, and the four planted faults. `signoff/pending` holds what is not met, each with its figure and reason:
 
 - The front end's LVS in the sign-off command, whose reader has no device for the kit's isolbox; `make lvs` stands in.
-
-The calibration inputs other than the band-limited Gaussian, and cal_error for weights that cannot be trusted, are not built yet (design review, H7 and H8).
+- Calibration on inputs other than the band-limited Gaussian misses 0.25 bit at some corners on a four-level input with noise, a heavy-tailed input and two tones (design review, H7). cal_error for weights that cannot be trusted is not built (H8).
 
 Open problems that no row of `signoff/pending` can hold, because the rows they touch pass in some runs and not in others:
 

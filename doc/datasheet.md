@@ -1,6 +1,6 @@
 # Ikabin datasheet
 
-Ikabin is a 10-bit, 1 MS/s differential SAR ADC in IHP SG13G2 with a sub-radix-2 capacitor DAC, monotonic switching and a blind start-up calibration of its weights. This sheet describes the converter core on transistors, its logic (sequencer, calibration engine and reconstruction) and the real-number model that carries the converter through the calibration. The front end (comparator and both sampling switches) is drawn, and every transistor figure below comes from the extracted front end with the DAC, drivers and logic boundary from their schematics, in the `.ci/run` of commit ee0a191 on a clean clone (started 2026-12-21 22:43 UTC), and so do the model rows, the routed logic and the plots. Model figures come from the real-number model with its parameters measured by block decks on that extracted front end at the same corner, logic figures from RTL simulation, and timing figures from the routed logic.
+Ikabin is a 10-bit, 1 MS/s differential SAR ADC in IHP SG13G2 with a sub-radix-2 capacitor DAC, monotonic switching and a blind start-up calibration of its weights. This sheet describes the converter core on transistors, its logic (sequencer, calibration engine and reconstruction) and the real-number model that carries the converter through the calibration. The front end (comparator and both sampling switches) is drawn, and every transistor figure below but the rows marked (b) comes from the extracted front end with the DAC, drivers and logic boundary from their schematics, in the `.ci/run` of commit a4eb468 on a clean clone (started 2026-12-22 00:07 UTC), and so do the model rows, the routed logic and the plots. The rows marked (b) come from the schematic of the sampling switch. Model figures come from the real-number model with its parameters measured by block decks on that extracted front end at the same corner, logic figures from RTL simulation, and timing figures from the routed logic.
 
 ## Operating conditions
 
@@ -41,7 +41,7 @@ The sampling switches hold a defined state in hold for any supply ramp (1 us, 10
 
 ## Calibration
 
-After reset the engine watches three phases of 65536 conversions and then solves for the twelve weights, 3,148,852 clock cycles in all (197 ms at 16 MHz). Until cal_done, and for good after cal_error, the codes use the design weights. The input may be any signal that covers more than half of the range, and mid-scale with it: the benches use band-limited Gaussian noise of 0.3 V sigma differential. The output code is min(1023, (sum of dk weight_k + 32) >> 6), with weights in unsigned Q10.6 that sum to 1023 x 64. The engine's rules and fixed-point widths are in the engine description (doc/engine.rst).
+After reset the engine watches three phases of 65536 conversions and then solves for the twelve weights, 3,148,852 clock cycles in all (197 ms at 16 MHz). Until cal_done, and for good after cal_error, the codes use the design weights. The engine is measured on band-limited Gaussian noise of 0.3 V sigma differential, the calibration input of the model and calibration_sets benches. On a four-level input with noise, a heavy-tailed input and two tones it misses 0.25 bit at some corners (design review, H7), and an input that visits only a few tens of levels, such as a sine locked to a short sub-multiple of the clock, raises cal_error and keeps the design weights. The output code is min(1023, (sum of dk weight_k + 32) >> 6), with weights in unsigned Q10.6 that sum to 1023 x 64. The engine's rules and fixed-point widths are in the engine description (doc/engine.rst).
 
 ## Performance
 
@@ -64,11 +64,11 @@ After reset the engine watches three phases of 65536 conversions and then solves
 | Unknown outputs after reset | ikabin_logic in Icarus, 37 output bits | | 0 | | 0 | engine_reset, RTL |
 | Worst setup and hold slack of the routed logic | slow and fast Liberty corners, 5% derate | 0.087 | | | 0 ns min | logic_flow, routed |
 | Routing and antenna violations | routed logic | | 0 | | 0 | logic_flow, routed |
-| Sampling switch Ron | vin 0 to 1.0 V, ff, 85 C at 1.32 V and at 1.08 V | 249 | | 406 | 500 ohm | `make stress`, schematic (b) |
-| Input-dependent hold droop | ff, 85 C, 1.32 V and 1.08 V, top plate at 0.04 and 0.5 V | | | 0.056 | 0.1 mV/us | `make stress`, schematic (b) |
+| Sampling switch Ron | vin 0 to 1.0 V, ff, 85 C at 1.32 V and at 1.08 V, schematic. The drawn switch has a higher Ron and misses 500 ohm at the slow corner and at ff, 85 C, 1.08 V | 249 | | 406 | 500 ohm | `make stress`, schematic (b) |
+| Input-dependent hold droop | ff, 85 C, 1.32 V and 1.08 V, top plate at 0.04 and 0.5 V, vin 0.05 and 0.95 V. With the input at 1.0 V at a 1.08 V supply it exceeds 0.1 mV/us | | | 0.056 | 0.1 mV/us | `make stress`, schematic (b) |
 | Front-end area and wiring | drawn front end | | 9426 um2, 728.6 fF | | | `signoff run signoff/frontend.toml`, extracted |
 
-The typical column gives the typical corner (for the comparator noise at 0 V common mode). The model's SNDR is 59.36 dB at typical, 59.18 dB at slow and 59.06 dB at fast, and calibration_sets gives 0.162, 0.219 and 0.229 bit there. The rows marked (b) come from `make stress` in the same `.ci/run`, which holds Ron and the hold droop at ff, 85 C, at 1.32 V and at 1.08 V. The logic was routed by the logic_flow bench of the same run in 18.5 minutes: 15,947 cells, worst setup slack 0.279 ns (slow) and hold slack 0.087 ns (fast), and no routing, antenna, slew, capacitance or fanout violation (doc/logic.rst).
+The typical column gives the typical corner (for the comparator noise at 0 V common mode). The model's SNDR is 59.36 dB at typical, 59.18 dB at slow and 59.06 dB at fast, and calibration_sets gives 0.162, 0.219 and 0.229 bit there. The rows marked (b) come from `make stress` in the same `.ci/run`, which holds Ron and the hold droop of the schematic switch at ff, 85 C, at 1.32 V and at 1.08 V. The logic was routed by the logic_flow bench of the same run in 18.5 minutes: 15,947 cells, worst setup slack 0.279 ns (slow) and hold slack 0.087 ns (fast), and no routing, antenna, slew, capacitance or fanout violation (doc/logic.rst).
 
 ## Curves
 
