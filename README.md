@@ -76,7 +76,7 @@ The front end holds two of the kit's isolboxes in each switch (the switch's well
 | engine_reset | command: an Icarus run of ikabin_logic from reset | reset_unknown, reset_checked | under 0.1 min |
 | logic_flow | command: `flow/run.sh`, the kit's stock OpenROAD flow on every core, then a timing report at each Liberty corner | flow_setup_slack, flow_hold_slack, flow_violations | 18.5 min |
 
-Each time is the wall time of one run during the `.ci/run` of commit a4eb468 on a clean clone, started 2026-12-22 00:07 UTC on the 8-core machine with nothing else of the project running. The command benches run up to four single-threaded ngspice side by side, the logic flow runs its router on every core, and `make test` runs pytest, the stress bench, the LVS stand-in and both configurations side by side, so the eight cores are shared by about twenty processes for most of the run. The sign-off command starts the benches in the order of the rows of the limits file, so the logic flow starts last. In that run the benches took 55.8 minutes and the faults 8.2 minutes, and the logic flow started 37 minutes in. The planted comparator fault was not caught there: under it comparator_delay stopped at an isolbox junction (the note on the forced points at regeneration and power-up), and the forced points were extended through the whole evaluation afterwards, with no whole `.ci/run` since.
+Each time is the wall time of one run during the `.ci/run` of commit a4eb468 on a clean clone, started 2026-12-22 00:07 UTC on the 8-core machine with nothing else of the project running. The command benches run up to four single-threaded ngspice side by side, the logic flow runs its router on every core, and `make test` runs pytest, the stress bench, the LVS stand-in and both configurations side by side, so the eight cores are shared by about twenty processes for most of the run. The sign-off command starts the benches in the order of the rows of the limits file, so the logic flow starts last. In that run the benches took 55.8 minutes and the faults 8.2 minutes, and the logic flow started 37 minutes in. The planted comparator fault was not caught there, because under it comparator_delay stopped at an isolbox junction (the note on the forced points at regeneration and power-up). With the forced points extended through the whole evaluation, the `.ci/run` of commit 12c6b1c on a clean clone (started 2026-12-22 20:20 UTC) caught it, with comparator_delay at 17.37 to 29.85 ns at the slow corner. That run met every row, with the figures of Results but for comparator_delay (8.49 ns) and calibration_sets at the slow corner (0.218 bit). Its benches ran two to three times faster than those in the table (conversion 9.2 minutes, supply_ripple 9.3, logic_flow 10.9, starting 16 minutes in), and the whole run took 31.1 minutes. The cause of that difference was not looked into.
 
 The whole-converter benches share `benches/converter.spice`: inputs from 50 ohm, the reference from an ideal 1.0 V behind 10 ohm into 20 pF of on-chip decoupling, the supply through 1 ohm with separate branches for the analog blocks (vdda) and the logic boundary cells (vddd), and a 16 MHz clock with 1 ns edges from 50 ohm into a kit buffer. Supply, reference and inputs come up from zero in 20 ns before reset is released, and every transient starts with `uic` from the unpowered circuit, every node at zero. The sequencer runs in Icarus through d_cosim, and each of its outputs reaches the analog side through an XSPICE bridge with 0.2 ns edges and then a kit standard cell. The co-simulation wrapper prints each decision word, which the post scripts read.
 
@@ -126,4 +126,4 @@ Built: the four analog leaves, the front end drawn and extracted, the converter 
 Open problems that no row of `signoff/pending` can hold, because the rows they touch pass in some runs and not in others:
 
 - Any bench that simulates the whole converter or the comparator could stop with "Timestep too small" at an isolbox junction of a sampling switch, at the onset of the comparator's regeneration or, with `uic`, early in the power-up ramp, where ngspice's Newton iterates run away. Which run stopped changed with the order of the extracted capacitors, which Magic writes differently each time. `make stop-rate` counted it on the fast dc_linearity deck: 1 of 16 seeded orders on the earlier switch and 2 of 16 on the present one (the note on the stop rate over seeded capacitor orders). The converter and comparator testbenches now force time points every 100 ps through every regeneration and every 0.5 ns through the power-up, which carried each stopped run that was repeated by hand through (the note on the forced points at regeneration and power-up). `make stop-rate` has not been run with them. The command benches still run a stopped run again with finer points around the stop (the note on forced time points), and the deck benches that the sign-off command runs itself cannot repeat a run.
-- `.ci/run` took 64.6 minutes on eight cores for a4eb468, over the aim of 30 minutes. It is CPU-bound, with about twenty single-threaded simulations and the router's threads on the eight cores for most of the run, so its length follows the simulated work that the specification asks for: 25 conversions a corner in supply_ripple, 32 in conversion, seven in dc_linearity and six in the model bench, the block decks in both the model bench and calibration_sets, 48 offset searches and the routed flow. The sign-off command starts the benches in the order of the rows of the limits file, so the flow, whose rows come last, starts after the offset searches.
+- `.ci/run` took 64.6 minutes on eight cores for a4eb468 and 31.1 minutes for 12c6b1c, both over the aim of 30 minutes. It is CPU-bound, with about twenty single-threaded simulations and the router's threads on the eight cores for most of the run, so its length follows the simulated work that the specification asks for: 25 conversions a corner in supply_ripple, 32 in conversion, seven in dc_linearity and six in the model bench, the block decks in both the model bench and calibration_sets, 48 offset searches and the routed flow. The sign-off command starts the benches in the order of the rows of the limits file, so the flow, whose rows come last, starts after the offset searches.
