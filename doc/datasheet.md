@@ -68,7 +68,7 @@ After reset the engine watches three phases of 65536 conversions and then solves
 | Input-dependent hold droop | ff, 85 C, 1.32 V and 1.08 V, top plate at 0.04 and 0.5 V, vin 0.05 and 0.95 V. With the input at 1.0 V at a 1.08 V supply it exceeds 0.1 mV/us | | | 0.056 | 0.1 mV/us | `make stress`, schematic (b) |
 | Front-end area and wiring | drawn front end | | 9426 um2, 728.6 fF | | | `signoff run signoff/frontend.toml`, extracted |
 
-The typical column gives the typical corner (for the comparator noise at 0 V common mode). The model's SNDR is 59.36 dB at typical, 59.18 dB at slow and 59.06 dB at fast, and calibration_sets gives 0.162, 0.219 and 0.229 bit there. The rows marked (b) come from `make stress` in the same `.ci/run`, which holds Ron and the hold droop of the schematic switch at ff, 85 C, at 1.32 V and at 1.08 V. The logic was routed by the logic_flow bench of the same run in 18.5 minutes: 15,947 cells, worst setup slack 0.279 ns (slow) and hold slack 0.087 ns (fast), and no routing, antenna, slew, capacitance or fanout violation (doc/logic.rst).
+The typical column gives the typical corner (for the comparator noise at 0 V common mode). The model's SNDR is 59.36 dB at typical, 59.18 dB at slow and 59.06 dB at fast, and calibration_sets gives 0.162, 0.219 and 0.229 bit there. The rows marked (b) come from `make stress` in the same `.ci/run`, which holds Ron and the hold droop at ff, 85 C, at 1.32 V and at 1.08 V. The logic was routed by the logic_flow bench of the same run in 18.5 minutes: 15,947 cells, worst setup slack 0.279 ns (slow) and hold slack 0.087 ns (fast), and no routing, antenna, slew, capacitance or fanout violation (doc/logic.rst).
 
 ## Curves
 
